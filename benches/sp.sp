@@ -1,0 +1,20 @@
+LNA S-parameters, 0.1 to 10 GHz and across the band
+.include ../spice/lna.spice
+
+Vdd vdd 0 {vdd}
+Iref vdd iref 100u
+Xlna rf_in rf_out vdd 0 0 iref lna
+
+* 50 ohm ports
+V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50
+V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
+
+.control
+set wr_singlescale
+set wr_vecnames
+sp dec 100 0.1e9 10e9
+wrdata sp_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
+sp lin 41 2.40e9 2.48e9
+wrdata sp_band.txt S_1_1 S_2_1 S_1_2 S_2_2
+.endc
+.end

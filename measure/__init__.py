@@ -1,0 +1,1 @@
+"""Figures that the LNA benches print, computed from ngspice output."""

@@ -1,0 +1,185 @@
+"""Print the figures of one LNA bench from the files its deck wrote.
+
+Usage: python3 -m measure.post BENCH [RUN_FOLDER]
+The run folder defaults to $SIGNOFF_DIR. Exits non-zero when a figure can't be made.
+"""
+
+import os
+import re
+import sys
+from pathlib import Path
+
+import numpy as np
+
+from . import rf
+from .table import MeasurementError, read_assignments, read_table
+
+SP_VECTORS = ("frequency", "s_1_1", "s_2_1", "s_1_2", "s_2_2")
+DEVICES = ("m1", "m2", "m3", "m4")
+
+
+def sp_figures(folder):
+    band = read_table(folder / "sp_band.txt", SP_VECTORS)
+    wide = read_table(folder / "sp_wide.txt", SP_VECTORS)
+    figures = rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"])
+    merged = {name: np.concatenate((wide[name], band[name])) for name in SP_VECTORS}
+    figures.update(rf.stability_figures(merged["frequency"], merged["s_1_1"], merged["s_1_2"],
+                                        merged["s_2_1"], merged["s_2_2"]))
+    return figures
+
+
+def device_label(name):
+    """Group a noise source by its instance below the top, e.g. xs1.xm1.
+
+    Repeated units named NAME_k (XRs2_0, XRs2_1, ...) count as one device.
+    """
+    parts = name.split(".")
+    if len(parts) == 1:
+        return name
+    path = [part for part in parts[1:] if part not in ("xlna", "xamp")]
+    if len(path) > 1:
+        path = path[:-1]
+    path[-1] = re.sub(r"_\d+$", "", path[-1])
+    return ".".join(path)
+
+
+def noise_figures(folder):
+    values = read_assignments(folder / "noise.txt")
+    for name in ("onoise_spectrum", "onoise_rsrc"):
+        if name not in values:
+            raise MeasurementError(f"noise.txt: no {name}")
+    total = values["onoise_spectrum"]
+    figures = {"nf_db": rf.noise_figure_db(total, values["onoise_rsrc"])}
+
+    # ngspice names a source onoise_NAME (parts NAME_part) or onoise.NAME (parts NAME.part)
+    sources = [name for name in values if name[:7] in ("onoise_", "onoise.") and name != "onoise_spectrum"]
+    totals = [name for name in sources
+              if any(other.startswith(name + "_") or other.startswith(name + ".") for other in sources)]
+    shares = {}
+    for name in totals:
+        label = device_label(name[len("onoise_"):])
+        shares[label] = shares.get(label, 0.0) + values[name] ** 2 / total ** 2
+    for label, share in sorted(shares.items(), key=lambda item: -item[1]):
+        if share >= 1e-3:
+            figures[f"noise_share_{label.replace('.', '_')}_pct"] = 100 * share
+    return figures
+
+
+def plateaus(time, level, least):
+    """Spans of time over which level holds still, each at least `least` long."""
+    flat = np.diff(level) == 0
+    spans = []
+    start = None
+    for index, still in enumerate(flat):
+        if still and start is None:
+            start = index
+        elif not still and start is not None:
+            spans.append((start, index))
+            start = None
+    if start is not None:
+        spans.append((start, len(flat)))
+    return [(time[a], time[b]) for a, b in spans if time[b] - time[a] >= least]
+
+
+def p1db_figures(folder, frequency=2.44e9):
+    names = ["time", "env", "emf", "out"] + [f"{d}_{t}" for d in DEVICES for t in "dgs"]
+    wave = read_table(folder / "p1db.txt", names)
+    time = wave["time"]
+    steps = plateaus(time, wave["env"], least=10 / frequency)
+    if len(steps) < 3:
+        raise MeasurementError(f"p1db.txt: {len(steps)} input steps found, need three or more")
+
+    power, gain, windows = [], [], []
+    for start, stop in steps:
+        settled = start + 0.5 * (stop - start)
+        emf = rf.tone_amplitude(time, wave["emf"], frequency, settled, stop)
+        out = rf.tone_amplitude(time, wave["out"], frequency, settled, stop)
+        power.append(rf.dbm_from_emf(emf))
+        gain.append(float(rf.db20(2 * out / emf)))
+        windows.append((start, stop))
+    icp1 = rf.compression_point(power, gain)
+    figures = {"icp1_dbm": icp1, "gain_small_db": gain[int(np.argmin(power))]}
+
+    order = np.argsort(power)
+    at = next(int(i) for i in order if power[i] >= icp1)
+    start, stop = windows[at]
+    inside = (time >= start) & (time <= stop)
+    for device in DEVICES:
+        drain = wave[f"{device}_d"][inside]
+        figures[f"{device}_vds_peak_v"] = float(np.max(np.abs(drain - wave[f"{device}_s"][inside])))
+        figures[f"{device}_vdg_peak_v"] = float(np.max(np.abs(drain - wave[f"{device}_g"][inside])))
+    return figures
+
+
+def tran_figures(folder):
+    windows = read_assignments(folder / "tran_windows.txt")
+    needed = ("idle_start", "idle_stop", "tone_start", "tone_stop", "tone_freq")
+    missing = [name for name in needed if name not in windows]
+    if missing:
+        raise MeasurementError(f"tran_windows.txt: no {', '.join(missing)}")
+    if not windows["idle_stop"] - windows["idle_start"] >= 1e-6 * (1 - 1e-9):
+        raise MeasurementError("the idle window is shorter than 1 us")
+    wave = read_table(folder / "tran.txt", ("time", "out", "idd", "vdd", "emf"))
+    time = wave["time"]
+    idle = (windows["idle_start"], windows["idle_stop"])
+    tone = (windows["tone_start"], windows["tone_stop"])
+    power = rf.window_mean(time, wave["vdd"] * wave["idd"], *idle)
+    emf = rf.tone_amplitude(time, wave["emf"], windows["tone_freq"], *tone)
+    out = rf.tone_amplitude(time, wave["out"], windows["tone_freq"], *tone)
+    return {
+        "power_mw": 1e3 * power,
+        "quiet_mv": 1e3 * rf.window_peak_to_peak(time, wave["out"], *idle),
+        "gain_db": float(rf.db20(2 * out / emf)),
+        "tone_dbm": rf.dbm_from_emf(emf),
+    }
+
+
+def loop_figures(folder, low=2.40e9, high=2.48e9, centre=2.44e9):
+    voltage = read_table(folder / "loop_voltage.txt", ("frequency", "forward", "return"))
+    current = read_table(folder / "loop_current.txt", ("frequency", "probe"))
+    if voltage["frequency"].shape != current["frequency"].shape or not np.allclose(
+            voltage["frequency"], current["frequency"]):
+        raise MeasurementError("the two injections were swept over different frequencies")
+    frequency = np.real(voltage["frequency"])
+    rf.require_span(frequency, low, high, "loop")
+    gain = rf.tian_loop_gain(voltage["forward"], voltage["return"], current["probe"])
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    at = int(np.argmin(np.abs(frequency - centre)))
+    return {
+        "loop_gain": float(np.abs(gain[at])),
+        "loop_phase_deg": float(np.degrees(np.angle(gain[at]))),
+        "loop_gain_band_max": float(np.abs(gain[inside]).max()),
+        "loop_gain_max": float(np.abs(gain).max()),
+        "loop_gain_max_ghz": float(frequency[int(np.argmax(np.abs(gain)))] / 1e9),
+    }
+
+
+BENCHES = {
+    "sp": sp_figures,
+    "noise": noise_figures,
+    "p1db": p1db_figures,
+    "tran": tran_figures,
+    "loop": loop_figures,
+}
+
+
+def main(argv):
+    if len(argv) not in (2, 3) or argv[1] not in BENCHES:
+        print(f"usage: python3 -m measure.post {{{','.join(BENCHES)}}} [RUN_FOLDER]", file=sys.stderr)
+        return 2
+    folder = argv[2] if len(argv) == 3 else os.environ.get("SIGNOFF_DIR")
+    if not folder:
+        print("measure.post: no run folder given and SIGNOFF_DIR is not set", file=sys.stderr)
+        return 2
+    try:
+        figures = BENCHES[argv[1]](Path(folder))
+    except MeasurementError as error:
+        print(f"measure.post {argv[1]}: {error}", file=sys.stderr)
+        return 1
+    for name, value in figures.items():
+        print(f"{name} = {value:.6g}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main(sys.argv))

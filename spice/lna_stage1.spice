@@ -1,0 +1,65 @@
+* LNA stage 1: inductively degenerated cascode
+
+.subckt lna_stage1 in src vbias vcas out vdd gnd
+* input and cascode pair
+* size fixed by the 35:1 bias replica, and its own Cgs already gives an input Q near 1.5
+XM1 mid gate src gnd sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70 ad=50.75 as=52.2 pd=370.3 ps=380.88
+* M2 matches M1 so the pair shares one finger layout and the cascode pole sits far above the band
+XM2 out vcas mid gnd sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70 ad=50.75 as=52.2 pd=370.3 ps=380.88
+
+* DC block, 3.6 pF, 16 ohm at 2.44 GHz
+XCin_1 gate in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCin_2 gate in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+* Estimated bottom-plate load of Cin at 0.035 fF/um2. The bottom plates face Lg so that none of it lands on M1's gate.
+Cin_bottom in gnd 63f
+
+* gate feed, 22 kohm
+XRfeed vbias gate gnd sky130_fd_pr__res_high_po w=0.35 l=21
+
+* de-Q across L1, about 125 ohm, sets the stage gain near 5
+XRq out vdd gnd sky130_fd_pr__res_high_po w=5.73 l=0.9
+
+* cascode gate decap, 9 pF, bottom plates on gnd
+XCcas_1 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcas_2 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcas_3 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcas_4 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCcas_5 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* local RF bypass, 49 pF, bottom plates on gnd
+* Left undamped on purpose: with the 50 pH ESL it keeps vdd to gnd low across the band.
+XCbyp_1 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_2 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_3 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_4 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_5 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_6 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_7 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_8 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_9 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_10 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_11 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_12 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_13 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_14 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_15 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_16 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_17 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_18 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_19 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_20 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_21 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_22 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_23 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_24 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_25 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_26 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+XCbyp_27 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
+
+* estimated wire loads
+Cw_in in gnd 10f
+Cw_gate gate gnd 20f
+Cw_src src gnd 15f
+Cw_mid mid gnd 10f
+Cw_out out gnd 20f
+.ends lna_stage1

@@ -1,0 +1,33 @@
+* Package and interconnect parasitics of the LNA
+* Every model takes scale = 1 for its nominal value and 0 to remove it.
+
+* RF pad to substrate
+.subckt rf_pad pad gnd scale=1
+Rpad pad sub {10*scale}
+Cpad sub gnd {100f*scale}
+.ends rf_pad
+
+* Supply bond wire
+.subckt bond a b scale=1
+Lbond a mid {1n*scale}
+Rbond mid b {0.3*scale}
+.ends bond
+
+* Downbonds and via stack of one ground
+.subckt ground_return a b scale=1
+Lret a mid {0.3n*scale}
+Rret mid b {0.2*scale}
+.ends ground_return
+
+* Long narrow bias line, as a pi section
+.subckt bias_line a b gnd scale=1
+Cline_a a gnd {15f*scale}
+Lline a mid {1n*scale}
+Rline mid b {20*scale}
+Cline_b b gnd {15f*scale}
+.ends bias_line
+
+* Wiring from a coil's supply end to its MIM bypass
+.subckt bypass_esl a b scale=1
+Lesl a b {50p*scale}
+.ends bypass_esl

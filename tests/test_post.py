@@ -1,0 +1,153 @@
+import numpy as np
+import pytest
+
+from measure import post
+from measure.table import MeasurementError, read_assignments, read_table
+
+
+def write_table(path, names, rows):
+    lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
+    path.write_text("\n".join(lines) + "\n")
+
+
+def test_read_table_joins_complex_columns(tmp_path):
+    path = tmp_path / "t.txt"
+    write_table(path, ["frequency", "S_2_1", "S_2_1", "x"], [[1, 2, 3, 4], [2, 5, 6, 7]])
+    table = read_table(path, ("frequency", "s_2_1", "x"))
+    assert table["s_2_1"][1] == 5 + 6j
+    assert table["x"][0] == 4
+
+
+@pytest.mark.parametrize("text", [
+    "frequency a\n1 2\n2 x\n",
+    "frequency a\n1 2\n2 3 4\n",
+    "frequency a\n1 2\n2 nan\n",
+    "frequency a\n1 2\n",
+    "",
+])
+def test_read_table_refuses_garbled_files(tmp_path, text):
+    path = tmp_path / "t.txt"
+    path.write_text(text)
+    with pytest.raises(MeasurementError):
+        read_table(path)
+
+
+def test_read_table_refuses_missing_file_or_vector(tmp_path):
+    with pytest.raises(MeasurementError):
+        read_table(tmp_path / "none.txt")
+    path = tmp_path / "t.txt"
+    write_table(path, ["frequency", "a"], [[1, 2], [2, 3]])
+    with pytest.raises(MeasurementError):
+        read_table(path, ("frequency", "b"))
+
+
+def test_read_assignments(tmp_path):
+    path = tmp_path / "n.txt"
+    path.write_text("onoise_spectrum = 2.0e-9\nfrequency = 2.44e9\n\n")
+    assert read_assignments(path)["onoise_spectrum"] == 2e-9
+    path.write_text("onoise_spectrum = 2.0e-9\nwarning: something\n")
+    with pytest.raises(MeasurementError):
+        read_assignments(path)
+    path.write_text("onoise_spectrum = nan\n")
+    with pytest.raises(MeasurementError):
+        read_assignments(path)
+
+
+def test_device_labels():
+    assert post.device_label("m.xlna.xamp.xs1.xm1.msky130_fd_pr__nfet_01v8") == "xs1.xm1"
+    assert post.device_label("r.xlna.xamp.xmatch.xlg.r1") == "xmatch.xlg"
+    assert post.device_label("rsrc") == "rsrc"
+    assert post.device_label("r.xlna.xamp.xs2.xrs2_13.rbody") == "xs2.xrs2"
+    assert post.device_label("m.xlna.xamp.xs1.xm2.msky130_fd_pr__nfet_01v8") == "xs1.xm2"
+
+
+def test_plateaus():
+    time = np.array([0, 1, 2, 3, 3.1, 4, 5, 6, 6.1, 7, 8.0])
+    level = np.array([0, 0, 0, 0, 1, 1, 1, 1, 2, 2, 2.0])
+    assert post.plateaus(time, level, least=1.5) == [(0, 3), (3.1, 6), (6.1, 8)]
+    assert post.plateaus(time, level, least=2.5) == [(0, 3), (3.1, 6)]
+
+
+def synthetic_p1db(folder, frequency=2.44e9, step=8e-9):
+    powers = np.arange(-40.0, -9.0, 1.0)
+    time, columns = [], {name: [] for name in ["env", "emf", "out"] +
+                         [f"{d}_{t}" for d in post.DEVICES for t in "dgs"]}
+    for index, power in enumerate(powers):
+        emf = 10 ** (power / 20) * np.sqrt(8 * 50 * 1e-3)
+        gain = 17 - max(0.0, power + 20) * 0.5
+        local = index * step + np.linspace(0, step, 801)[:-1] + (1e-12 if index else 0)
+        time.extend(local)
+        columns["env"].extend([emf] * local.size)
+        columns["emf"].extend(emf * np.sin(2 * np.pi * frequency * local))
+        out = emf / 2 * 10 ** (gain / 20) * np.sin(2 * np.pi * frequency * local)
+        columns["out"].extend(out)
+        for number, device in enumerate(post.DEVICES, start=1):
+            columns[f"{device}_d"].extend(1.0 + number * 0.1 + out)
+            columns[f"{device}_g"].extend(np.full(local.size, 0.5))
+            columns[f"{device}_s"].extend(np.zeros(local.size))
+    names = ["time"] + list(columns)
+    rows = np.column_stack([time] + [columns[name] for name in columns])
+    write_table(folder / "p1db.txt", names, rows)
+
+
+def test_p1db_figures_on_a_known_compression(tmp_path):
+    synthetic_p1db(tmp_path)
+    figures = post.p1db_figures(tmp_path)
+    assert figures["icp1_dbm"] == pytest.approx(-18.0, abs=0.05)
+    assert figures["gain_small_db"] == pytest.approx(17.0, abs=0.05)
+    # at -18 dBm the output swing is 0.0397 * 10^(16/20) / 2 peak
+    swing = np.sqrt(8 * 50 * 1e-3) * 10 ** (-18 / 20) / 2 * 10 ** (16 / 20)
+    assert figures["m1_vds_peak_v"] == pytest.approx(1.1 + swing, rel=0.02)
+    assert figures["m4_vdg_peak_v"] == pytest.approx(1.4 + swing - 0.5, rel=0.02)
+
+
+def test_p1db_figures_fail_on_missing_vector(tmp_path):
+    synthetic_p1db(tmp_path)
+    path = tmp_path / "p1db.txt"
+    lines = path.read_text().splitlines()
+    lines[0] = lines[0].replace("m3_g", "m3_x")
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.p1db_figures(tmp_path)
+
+
+def synthetic_tran(folder, idle_stop=1.5e-6):
+    time = np.concatenate((np.linspace(0, 1.5e-6, 30001), np.linspace(1.5e-6, 1.56e-6, 12001)[1:]))
+    vdd = np.minimum(time / 20e-9, 1) * 1.8
+    idd = np.where(time > 50e-9, 5.8e-3, 0.0)
+    emf = np.where(time > 1.52e-6, 0.0063 * np.sin(2 * np.pi * 2.44e9 * time), 0.0)
+    out = 1e-6 * np.sin(2 * np.pi * 7e6 * time) + 3.5 * emf
+    write_table(folder / "tran.txt", ["time", "out", "idd", "vdd", "emf"],
+                np.column_stack([time, out, idd, vdd, emf]))
+    (folder / "tran_windows.txt").write_text(
+        f"idle_start = 0.5e-6\nidle_stop = {idle_stop}\ntone_start = 1.54e-6\n"
+        "tone_stop = 1.56e-6\ntone_freq = 2.44e9\n")
+
+
+def test_tran_figures(tmp_path):
+    synthetic_tran(tmp_path)
+    figures = post.tran_figures(tmp_path)
+    assert figures["power_mw"] == pytest.approx(1.8 * 5.8, rel=1e-3)
+    assert figures["quiet_mv"] == pytest.approx(0.002, rel=0.01)
+    assert figures["gain_db"] == pytest.approx(20 * np.log10(7.0), abs=0.01)
+    assert figures["tone_dbm"] == pytest.approx(-40.0, abs=0.05)
+
+
+def test_tran_figures_refuse_a_short_idle_window(tmp_path):
+    synthetic_tran(tmp_path, idle_stop=1.3e-6)
+    with pytest.raises(MeasurementError):
+        post.tran_figures(tmp_path)
+
+
+def test_main_fails_on_missing_output(tmp_path, capsys):
+    assert post.main(["post", "sp", str(tmp_path)]) == 1
+    assert "no such file" in capsys.readouterr().err
+    assert post.main(["post", "nobench", str(tmp_path)]) == 2
+
+
+def test_main_prints_figures(run_case, capsys):
+    folder = run_case("attenuator_sp.sp")
+    assert post.main(["post", "sp", str(folder)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
+    assert float(lines["s21_min_db"]) == pytest.approx(-6.0, abs=0.01)
+    assert float(lines["k_min"]) == pytest.approx(2.116, abs=0.01)
