@@ -5,19 +5,31 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 BENCHES := sp noise p1db tran loop
 
-.PHONY: all typical test signoff clean $(BENCHES)
+.PHONY: all typical test signoff loop-corners clean $(BENCHES)
+CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 all: typical
 
-# Every bench at tt, schematic, no mismatch samples
+# Every bench at tt, schematic, no mismatch samples, then the rows in one table
 typical: $(BENCHES)
-	@$(PYTHON) -m measure.summary build/signoff
+	@echo
+	@head -n 2 build/signoff/lna.sim.sp/spec/table.md
+	@for bench in sp noise p1db tran; do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
 
-$(BENCHES):
+# Python packages for the measurement code and the tests
+build/setup.stamp: requirements.txt
+	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
+	@mkdir -p build && touch $@
+
+$(BENCHES): build/setup.stamp
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
-test:
+test: build/setup.stamp
 	$(PYTHON) -m pytest -q tests
+
+# Stage-2 loop gain through the supply at each corner (a design bench, no row)
+loop-corners: build/setup.stamp
+	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --samples 0 | head -n 1; done
 
 # Every corner, mismatch and row, as CI runs it
 signoff:
