@@ -6,26 +6,25 @@ Vdd vdd 0 pwl(0 0 20n {vdd})
 Iref vdd iref pwl(0 0 20n 100u)
 Xlna rf_in rf_out vdd 0 0 iref lna
 
-* -40 dBm available at 2.44 GHz from 2.52 us on
-Vsrc emf 0 dc 0 sin(0 6.32456e-3 2.44e9 2.52u)
+* -40 dBm available at 2.44 GHz from 3.52 us on
+Vsrc emf 0 dc 0 sin(0 6.32456e-3 2.44e9 3.52u)
 Rsrc emf rf_in 50
 Rload rf_out 0 50
 
 .control
-tran 4p 2.56u 0 20p
+tran 4p 3.56u 0 20p
 let out = v(rf_out)
 let idd = -i(vdd)
 let vdd = v(vdd)
 set wr_singlescale
 set wr_vecnames
 wrdata tran.txt out idd vdd emf
-* The reference slews the cascode-gate decoupling for about 0.3 us after the ramp,
-* and the currents then settle with a time constant near 0.1 us, so the idle
-* window opens at 1.5 us.
-let idle_start = 1.5e-6
-let idle_stop = 2.5e-6
-let tone_start = 2.54e-6
-let tone_stop = 2.56e-6
+* vcas settles last, through its 20 kohm filter, with a time constant of at most
+* 0.5 us, so the idle window opens five time constants after the ramp.
+let idle_start = 2.5e-6
+let idle_stop = 3.5e-6
+let tone_start = 3.54e-6
+let tone_stop = 3.56e-6
 let tone_freq = 2.44e9
 print idle_start idle_stop tone_start tone_stop tone_freq > tran_windows.txt
 .endc

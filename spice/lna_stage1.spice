@@ -2,10 +2,10 @@
 
 .subckt lna_stage1 in src vbias vcas out vdd gnd
 * input and cascode pair
-* size fixed by the 35:1 bias replica, and its own Cgs already gives an input Q near 1.5
-XM1 mid gate src gnd sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70 ad=50.75 as=52.2 pd=370.3 ps=380.88
+* 64 fingers at 3.2 mA, 32:1 to the bias replica, and its own Cgs gives an input Q near 1.5
+XM1 mid gate src gnd sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 * M2 matches M1 so the pair shares one finger layout and the cascode pole sits far above the band
-XM2 out vcas mid gnd sky130_fd_pr__nfet_01v8 w=350 l=0.15 nf=70 ad=50.75 as=52.2 pd=370.3 ps=380.88
+XM2 out vcas mid gnd sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 
 * DC block, 3.6 pF, 16 ohm at 2.44 GHz
 XCin_1 gate in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -19,12 +19,9 @@ XRfeed vbias gate gnd sky130_fd_pr__res_high_po w=0.35 l=21
 * de-Q across L1, about 125 ohm, sets the stage gain near 5
 XRq out vdd gnd sky130_fd_pr__res_high_po w=5.73 l=0.9
 
-* cascode gate decap, 9 pF, bottom plates on gnd
+* cascode gate decap, 3.6 pF, bottom plates on gnd
 XCcas_1 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCcas_2 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCcas_3 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCcas_4 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-XCcas_5 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * local RF bypass, 49 pF, bottom plates on gnd
 * Left undamped on purpose: with the 50 pH ESL it keeps vdd to gnd low across the band.

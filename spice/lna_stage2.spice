@@ -9,7 +9,7 @@ XCc gate in sky130_fd_pr__cap_mim_m3_1 w=22 l=22
 XRg vbias gate gnd sky130_fd_pr__res_high_po w=0.35 l=19.2
 
 * common source, 24 fingers of 5 um at 2.4 mA, 24:1 to the bias replica
-XM3 x gate src gnd sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.40 as=18.85 pd=66.96 ps=72.54
+XM3 x gate src gnd sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
 
 * Rs2 75 ohm from 24 units of 1.8 kohm, one unit per finger of M3
 * The bias replica is one finger with one unit, so the pair tracks over corners. The
