@@ -6,44 +6,45 @@ Iref vdd iref 100u
 Xlna rf_in rf_out vdd 0 0 iref lna
 
 * Tone whose open-circuit amplitude steps by 1 dB every 10 ns, -40 to -5 dBm available
+.func emf(dbm) {sqrt(0.4 * pow(10, dbm / 10))}
 Venv env 0 pwl(
-+ 0 0.00632456
-+ 10n 0.00632456 10.1n 0.00709627
-+ 20n 0.00709627 20.1n 0.00796214
-+ 30n 0.00796214 30.1n 0.00893367
-+ 40n 0.00893367 40.1n 0.0100237
-+ 50n 0.0100237 50.1n 0.0112468
-+ 60n 0.0112468 60.1n 0.0126191
-+ 70n 0.0126191 70.1n 0.0141589
-+ 80n 0.0141589 80.1n 0.0158866
-+ 90n 0.0158866 90.1n 0.017825
-+ 100n 0.017825 100.1n 0.02
-+ 110n 0.02 110.1n 0.0224404
-+ 120n 0.0224404 120.1n 0.0251785
-+ 130n 0.0251785 130.1n 0.0282508
-+ 140n 0.0282508 140.1n 0.0316979
-+ 150n 0.0316979 150.1n 0.0355656
-+ 160n 0.0355656 160.1n 0.0399052
-+ 170n 0.0399052 170.1n 0.0447744
-+ 180n 0.0447744 180.1n 0.0502377
-+ 190n 0.0502377 190.1n 0.0563677
-+ 200n 0.0563677 200.1n 0.0632456
-+ 210n 0.0632456 210.1n 0.0709627
-+ 220n 0.0709627 220.1n 0.0796214
-+ 230n 0.0796214 230.1n 0.0893367
-+ 240n 0.0893367 240.1n 0.100237
-+ 250n 0.100237 250.1n 0.112468
-+ 260n 0.112468 260.1n 0.126191
-+ 270n 0.126191 270.1n 0.141589
-+ 280n 0.141589 280.1n 0.158866
-+ 290n 0.158866 290.1n 0.17825
-+ 300n 0.17825 300.1n 0.2
-+ 310n 0.2 310.1n 0.224404
-+ 320n 0.224404 320.1n 0.251785
-+ 330n 0.251785 330.1n 0.282508
-+ 340n 0.282508 340.1n 0.316979
-+ 350n 0.316979 350.1n 0.355656
-+ 360n 0.355656
++ 0 {emf(-40)}
++ 10n {emf(-40)} 10.1n {emf(-39)}
++ 20n {emf(-39)} 20.1n {emf(-38)}
++ 30n {emf(-38)} 30.1n {emf(-37)}
++ 40n {emf(-37)} 40.1n {emf(-36)}
++ 50n {emf(-36)} 50.1n {emf(-35)}
++ 60n {emf(-35)} 60.1n {emf(-34)}
++ 70n {emf(-34)} 70.1n {emf(-33)}
++ 80n {emf(-33)} 80.1n {emf(-32)}
++ 90n {emf(-32)} 90.1n {emf(-31)}
++ 100n {emf(-31)} 100.1n {emf(-30)}
++ 110n {emf(-30)} 110.1n {emf(-29)}
++ 120n {emf(-29)} 120.1n {emf(-28)}
++ 130n {emf(-28)} 130.1n {emf(-27)}
++ 140n {emf(-27)} 140.1n {emf(-26)}
++ 150n {emf(-26)} 150.1n {emf(-25)}
++ 160n {emf(-25)} 160.1n {emf(-24)}
++ 170n {emf(-24)} 170.1n {emf(-23)}
++ 180n {emf(-23)} 180.1n {emf(-22)}
++ 190n {emf(-22)} 190.1n {emf(-21)}
++ 200n {emf(-21)} 200.1n {emf(-20)}
++ 210n {emf(-20)} 210.1n {emf(-19)}
++ 220n {emf(-19)} 220.1n {emf(-18)}
++ 230n {emf(-18)} 230.1n {emf(-17)}
++ 240n {emf(-17)} 240.1n {emf(-16)}
++ 250n {emf(-16)} 250.1n {emf(-15)}
++ 260n {emf(-15)} 260.1n {emf(-14)}
++ 270n {emf(-14)} 270.1n {emf(-13)}
++ 280n {emf(-13)} 280.1n {emf(-12)}
++ 290n {emf(-12)} 290.1n {emf(-11)}
++ 300n {emf(-11)} 300.1n {emf(-10)}
++ 310n {emf(-10)} 310.1n {emf(-9)}
++ 320n {emf(-9)} 320.1n {emf(-8)}
++ 330n {emf(-8)} 330.1n {emf(-7)}
++ 340n {emf(-7)} 340.1n {emf(-6)}
++ 350n {emf(-6)} 350.1n {emf(-5)}
++ 360n {emf(-5)}
 + )
 Bsrc emf 0 V = v(env) * sin(2 * 3.14159265358979 * 2.44e9 * time)
 Rsrc emf rf_in 50

@@ -16,9 +16,10 @@ tran 4p 3.56u 0 20p
 let out = v(rf_out)
 let idd = -i(vdd)
 let vdd = v(vdd)
+let ref = v(iref)
 set wr_singlescale
 set wr_vecnames
-wrdata tran.txt out idd vdd emf
+wrdata tran.txt out idd vdd ref emf
 * vcas settles last, through its 20 kohm filter, with a time constant of at most
 * 0.5 us, so the idle window opens five time constants after the ramp.
 let idle_start = 2.5e-6

@@ -26,7 +26,8 @@ say so.
        stage, 51 pF bulk) behind its 50 pH ESL, and the bond resonance is damped
        by separate R-C branches in ``lna_decap``.
      - ``sp`` rows k and delta at every corner; ``tran`` row quiet; the
-       ``loop`` bench (LOOP_FIGURE); the parasitic sweep prints the supply
+       ``loop`` bench, whose in-band loop gain is 0.046 at tt and 0.049 at worst
+       (``make loop-corners``, schematic), so below 0.1 at every corner; the parasitic sweep prints the supply
        impedance (third release).
    * - R2
      - serious
@@ -35,7 +36,7 @@ say so.
        loop, S12 was -29 dB and K fell to 0.93.
      - M1's degeneration returns through its own port gnd_in and its own return
        model. Stage 2, the tap and every bypass return through gnd.
-     - ``sp`` prints s12_max_db and k_min at tt (S12_FIGURE); the parasitic sweep
+     - ``sp`` prints s12_max_db and k_min at tt (-48.2 dB and K = 19.4 at tt in the whole ``signoff run``, schematic); the parasitic sweep
        compares shared and split returns (third release); the model_gain row
        (third release).
    * - R3
@@ -45,7 +46,9 @@ say so.
      - Noise is budgeted as linear noise factors, stage 1 carries a voltage gain
        of about 5 from the source EMF to M3's gate, and the input Q is near 1.5.
      - ``noise`` prints nf_db and each device's share of the output noise at
-       every corner (NOISE_FIGURE); rows nf and nf_typical.
+       every corner (2.58 dB at tt with the source at 55 % of the output
+       noise, Lg 16 %, M1 10 %, and stage 2 with Rq 14 %, in the whole
+       ``signoff run``, schematic); rows nf and nf_typical.
    * - R4
      - serious
      - Stage 2 could not give 9 dB of gain and +6 dBm at its gate from 2 mA.
@@ -66,7 +69,8 @@ say so.
      - serious
      - A strong blocker drives the cascodes past 1.98 V between terminals.
      - No nfet_01v8 terminal pair above 1.98 V up to compression, checked by the
-       peak voltages that ``p1db`` prints (P1DB_PEAKS).
+       peak voltages that ``p1db`` prints. The highest is M4's drain to source,
+       1.82 V at ff_cold (whole ``signoff run``, schematic).
      - ``p1db`` at every corner. The blocker bench with -10 and 0 dBm bursts at
        ff_cold comes in the second release.
    * - R7
@@ -75,6 +79,6 @@ say so.
        idle window hides a slow oscillation, and a fast supply step overshoots
        into the bond resonance.
      - quiet_mv is listed in ``as_printed``, the idle window is 1 us long and
-       starts 0.48 us after the ramp, and the supply ramps in 20 ns.
+       opens 2.48 us after the ramp, five time constants of the slowest bias node, and the supply ramps in 20 ns.
      - ``tran`` at every corner. The planted fault that removes a local bypass
        comes with the faults.

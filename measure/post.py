@@ -119,7 +119,7 @@ def tran_figures(folder):
         raise MeasurementError(f"tran_windows.txt: no {', '.join(missing)}")
     if not windows["idle_stop"] - windows["idle_start"] >= 1e-6 * (1 - 1e-9):
         raise MeasurementError("the idle window is shorter than 1 us")
-    wave = read_table(folder / "tran.txt", ("time", "out", "idd", "vdd", "emf"))
+    wave = read_table(folder / "tran.txt", ("time", "out", "idd", "vdd", "ref", "emf"))
     time = wave["time"]
     idle = (windows["idle_start"], windows["idle_stop"])
     tone = (windows["tone_start"], windows["tone_stop"])
@@ -131,6 +131,7 @@ def tran_figures(folder):
         "quiet_mv": 1e3 * rf.window_peak_to_peak(time, wave["out"], *idle),
         "gain_db": float(rf.db20(2 * out / emf)),
         "tone_dbm": rf.dbm_from_emf(emf),
+        "iref_pin_v": rf.window_mean(time, wave["ref"], *idle),
     }
 
 

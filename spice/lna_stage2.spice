@@ -40,7 +40,7 @@ XRs2_22 src gnd gnd sky130_fd_pr__res_high_po w=1.41 l=6.7
 XRs2_23 src gnd gnd sky130_fd_pr__res_high_po w=1.41 l=6.7
 
 * cascode
-* M4 is wide for a low Vdsat, so M3 keeps 0.6 V across it while the tank swings
+* M4 is wide for a low Vdsat, so M3 keeps about 0.5 V across it while the tank swings
 XM4 tank vcas x gnd sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
 
 * tank damping
@@ -48,7 +48,7 @@ XM4 tank vcas x gnd sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd
 * alone cannot do with a Q = 10 coil. It carries only the coil's IR drop (a few uA).
 XRdamp tank vdd gnd sky130_fd_pr__res_high_po w=0.69 l=5.25
 
-* output tap, tuned with L2 = 5 nH for a ratio near 2.3
+* output tap, tuned with L2 = 5 nH for a ratio near 2.6
 * C1 0.85 pF, bottom plate on out where the swing is smaller
 XC1 tank out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * C2 1.4 pF

@@ -117,8 +117,9 @@ def synthetic_tran(folder, idle_stop=1.5e-6):
     idd = np.where(time > 50e-9, 5.8e-3, 0.0)
     emf = np.where(time > 1.52e-6, 0.0063 * np.sin(2 * np.pi * 2.44e9 * time), 0.0)
     out = 1e-6 * np.sin(2 * np.pi * 7e6 * time) + 3.5 * emf
-    write_table(folder / "tran.txt", ["time", "out", "idd", "vdd", "emf"],
-                np.column_stack([time, out, idd, vdd, emf]))
+    ref = np.full(time.size, 0.75)
+    write_table(folder / "tran.txt", ["time", "out", "idd", "vdd", "ref", "emf"],
+                np.column_stack([time, out, idd, vdd, ref, emf]))
     (folder / "tran_windows.txt").write_text(
         f"idle_start = 0.5e-6\nidle_stop = {idle_stop}\ntone_start = 1.54e-6\n"
         "tone_stop = 1.56e-6\ntone_freq = 2.44e9\n")
@@ -131,6 +132,7 @@ def test_tran_figures(tmp_path):
     assert figures["quiet_mv"] == pytest.approx(0.002, rel=0.01)
     assert figures["gain_db"] == pytest.approx(20 * np.log10(7.0), abs=0.01)
     assert figures["tone_dbm"] == pytest.approx(-40.0, abs=0.05)
+    assert figures["iref_pin_v"] == pytest.approx(0.75)
 
 
 def test_tran_figures_refuse_a_short_idle_window(tmp_path):
