@@ -59,6 +59,9 @@ def noise_figures(folder):
     for name in totals:
         label = device_label(name[len("onoise_"):])
         shares[label] = shares.get(label, 0.0) + values[name] ** 2 / total ** 2
+    # The sources are uncorrelated, so their powers must add up to the total.
+    if abs(sum(shares.values()) - 1) > 0.01:
+        raise MeasurementError(f"noise.txt: the sources add up to {100 * sum(shares.values()):.1f} % of the total")
     for label, share in sorted(shares.items(), key=lambda item: -item[1]):
         if share >= 1e-3:
             figures[f"noise_share_{label.replace('.', '_')}_pct"] = 100 * share

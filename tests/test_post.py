@@ -153,3 +153,12 @@ def test_main_prints_figures(run_case, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["s21_min_db"]) == pytest.approx(-6.0, abs=0.01)
     assert float(lines["k_min"]) == pytest.approx(2.116, abs=0.01)
+
+
+def test_noise_figures_refuse_sources_that_do_not_add_up(run_case):
+    folder = run_case("attenuator_noise.sp")
+    path = folder / "noise.txt"
+    lines = [line for line in path.read_text().splitlines() if not line.startswith("onoise_r2")]
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.noise_figures(folder)
