@@ -7,7 +7,8 @@ Iref vdd iref pwl(0 0 20n 100u)
 Xlna rf_in rf_out vdd 0 0 iref lna
 
 * -40 dBm available at 2.44 GHz from 3.52 us on
-Vsrc emf 0 dc 0 sin(0 6.32456e-3 2.44e9 3.52u)
+.func emf(dbm) {sqrt(0.4 * pow(10, dbm / 10))}
+Vsrc emf 0 dc 0 sin(0 {emf(-40)} 2.44e9 3.52u)
 Rsrc emf rf_in 50
 Rload rf_out 0 50
 

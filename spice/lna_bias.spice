@@ -17,13 +17,14 @@ XRB1 iref vbias1 gnd sky130_fd_pr__res_high_po w=0.69 l=9.49                    
 XRV vdd cas gnd sky130_fd_pr__res_high_po w=0.69 l=30                                              $ about 30 uA
 XMV2 cas cas vmid gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XMV1 vmid vmid gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XRCF cas vcas gnd sky130_fd_pr__res_high_po w=0.35 l=21                                           $ 20 kohm filter, 0.15 us
+XRCF cas vcas gnd sky130_fd_pr__res_high_po w=0.35 l=21                                           $ 20 kohm filter
 
 * copy of the reference into the pfet mirror, cascoded as the reference branch
 XMCP copy iref gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ as XMR1
 XMCB pgate cas copy gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ as XMC0
 
 * pfet mirror, long and lvt for headroom at 1.62 V
+* XMP2 is four fingers short of XMP1 to cancel the offset of the single-finger XMR3.
 XMP1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
 XMP2 vbias2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34
 
