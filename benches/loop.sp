@@ -1,15 +1,18 @@
-LNA stage-2 loop gain, broken at the stage-2 input by double injection
+LNA stage-2 loop gain, broken at the stage-2 input by double injection, and the supply impedance
 .include ../spice/lna.spice
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd 0 0 iref d1 in2 lna_open
+Xlna rf_in rf_out vdd 0 0 iref d1 in2 core lna_open
 Rsrc rf_in 0 50
 Rload rf_out 0 50
 
 * Break between stage 1's output (return side) and stage 2's input (forward side)
 Vinj in2 d1 dc 0 ac 1
 Iinj 0 in2 dc 0 ac 0
+
+* Test current into vdd_core, which the coils' supply ends share
+Isupply 0 core dc 0 ac 0
 
 .control
 set wr_singlescale
@@ -23,5 +26,10 @@ alter iinj ac = 1
 ac lin 991 0.1e9 10e9
 let probe = -i(vinj)
 wrdata loop_current.txt probe
+alter iinj ac = 0
+alter isupply ac = 1
+ac lin 991 0.1e9 10e9
+let impedance = v(core)
+wrdata supply.txt impedance
 .endc
 .end

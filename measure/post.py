@@ -138,6 +138,73 @@ def tran_figures(folder):
     }
 
 
+def terminal_peaks(wave, inside):
+    """Greatest gate-source, gate-drain and drain-source voltage of each device.
+
+    Devices are the column groups NAME_d, NAME_g, NAME_s. Where a group also has
+    NAME_b, the device is off at bias and its gate-bulk voltage counts as well.
+    """
+    devices = sorted({name[:-2] for name in wave if name[-2:] in ("_d", "_g", "_s", "_b")})
+    missing = [device for device in DEVICES if device not in devices]
+    if missing:
+        raise MeasurementError(f"no terminals for {', '.join(missing)}")
+    peaks = {}
+    for device in devices:
+        terminals = {t: wave.get(f"{device}_{t}") for t in "dgsb"}
+        if any(terminals[t] is None for t in "dgs"):
+            raise MeasurementError(f"{device}: needs drain, gate and source columns")
+        pairs = [("gs", "g", "s"), ("gd", "g", "d"), ("ds", "d", "s")]
+        if terminals["b"] is not None:
+            pairs.append(("gb", "g", "b"))
+        for label, first, second in pairs:
+            swing = terminals[first][inside] - terminals[second][inside]
+            peaks[f"{device}_{label}_peak_v"] = float(np.max(np.abs(swing)))
+    return peaks
+
+
+def blocker_figures(folder):
+    windows = read_assignments(folder / "blocker_windows.txt")
+    needed = ("burst_start", "burst_stop", "before_start", "before_stop", "after_start", "after_stop", "tone_freq")
+    missing = [name for name in needed if name not in windows]
+    if missing:
+        raise MeasurementError(f"blocker_windows.txt: no {', '.join(missing)}")
+    burst = (windows["burst_start"], windows["burst_stop"])
+    if not burst[1] - burst[0] >= 50e-9 * (1 - 1e-9):
+        raise MeasurementError("the burst is shorter than 50 ns")
+    if not windows["after_start"] - burst[1] >= 2e-6 * (1 - 1e-9):
+        raise MeasurementError("the gain after the burst is taken less than 2 us after it ends")
+    if not windows["before_stop"] <= burst[0]:
+        raise MeasurementError("the gain before the burst is taken inside it")
+
+    wave = read_table(folder / "blocker.txt", ("time", "emf", "out"))
+    time = wave["time"]
+    frequency = windows["tone_freq"]
+
+    def gain(start, stop):
+        emf = rf.tone_amplitude(time, wave["emf"], frequency, start, stop)
+        return float(rf.db20(2 * rf.tone_amplitude(time, wave["out"], frequency, start, stop) / emf)), emf
+
+    before, tone = gain(windows["before_start"], windows["before_stop"])
+    after, _ = gain(windows["after_start"], windows["after_stop"])
+    quarter = (burst[1] - burst[0]) / 4
+    level = rf.tone_amplitude(time, wave["emf"], frequency, burst[0] + quarter, burst[1] - quarter)
+
+    inside = time >= burst[0]
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("the waveform ends before the burst")
+    peaks = terminal_peaks(wave, inside)
+    figures = {
+        "stress_v": max(peaks.values()),
+        "recovery_db": abs(after - before),
+        "gain_before_db": before,
+        "gain_after_db": after,
+        "tone_dbm": rf.dbm_from_emf(tone),
+        "burst_dbm": rf.dbm_from_emf(level),
+    }
+    figures.update(peaks)
+    return figures
+
+
 def loop_figures(folder, low=2.40e9, high=2.48e9, centre=2.44e9):
     voltage = read_table(folder / "loop_voltage.txt", ("frequency", "forward", "return"))
     current = read_table(folder / "loop_current.txt", ("frequency", "probe"))
@@ -149,7 +216,17 @@ def loop_figures(folder, low=2.40e9, high=2.48e9, centre=2.44e9):
     gain = rf.tian_loop_gain(voltage["forward"], voltage["return"], current["probe"])
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     at = int(np.argmin(np.abs(frequency - centre)))
+
+    # a unit test current, so the node voltage is the impedance
+    supply = read_table(folder / "supply.txt", ("frequency", "impedance"))
+    if supply["frequency"].shape != voltage["frequency"].shape or not np.allclose(
+            supply["frequency"], voltage["frequency"]):
+        raise MeasurementError("the supply impedance was swept over other frequencies than the loop")
+    impedance = np.abs(supply["impedance"])
     return {
+        "supply_z_band_max_ohm": float(impedance[inside].max()),
+        "supply_z_max_ohm": float(impedance.max()),
+        "supply_z_max_ghz": float(frequency[int(np.argmax(impedance))] / 1e9),
         "loop_gain": float(np.abs(gain[at])),
         "loop_phase_deg": float(np.degrees(np.angle(gain[at]))),
         "loop_gain_band_max": float(np.abs(gain[inside]).max()),
@@ -164,6 +241,7 @@ BENCHES = {
     "p1db": p1db_figures,
     "tran": tran_figures,
     "loop": loop_figures,
+    "blocker": blocker_figures,
 }
 
 

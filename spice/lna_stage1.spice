@@ -1,6 +1,6 @@
 * LNA stage 1: inductively degenerated cascode
 
-.subckt lna_stage1 in src vbias vcas out vdd gnd
+.subckt lna_stage1 in src vbias vcas out vdd clamp gnd
 * input and cascode pair
 * 64 fingers at 3.2 mA, 32:1 to the bias replica, and its own Cgs gives an input Q near 1.5
 XM1 mid gate src gnd sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
@@ -18,6 +18,14 @@ XRfeed vbias gate gnd sky130_fd_pr__res_high_po w=0.35 l=21
 
 * de-Q across L1, about 125 ohm, sets the stage gain near 5
 XRq out vdd gnd sky130_fd_pr__res_high_po w=5.73 l=0.9
+
+* blocker clamp
+* A diode-connected lvt nfet takes d1's swing above about vdd + 0.85 V under a 0 dBm
+* in-band blocker. Together with vcas1 rising with the supply, that keeps M2 and M3
+* within 1.98 V. Its body is an isolated p-well (deep n-well) tied to its source,
+* because a body at gnd would see up to 2.9 V from the gate. It returns through its own
+* pin to the coil's supply end, as stage 2's clamp does.
+XMclamp out out clamp clamp sky130_fd_pr__nfet_01v8_lvt w=200 l=0.15 nf=40 ad=29 as=30.45 pd=211.6 ps=222.18
 
 * cascode gate decap, 3.6 pF, bottom plates on gnd
 XCcas_1 vcas gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30

@@ -1,6 +1,6 @@
 * LNA second stage: degenerated cascode with a capacitive output tap
 
-.subckt lna_stage2 in vbias vcas tank out vdd gnd
+.subckt lna_stage2 in vbias vcas tank out vdd clamp gnd
 
 * input coupling and gate feed
 * Cc about 1 pF, large against the 0.12 pF gate, bottom plate on the stage-1 tank side
@@ -48,7 +48,15 @@ XM4 tank vcas x gnd sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd
 * alone cannot do with a Q = 10 coil. It carries only the coil's IR drop (a few uA).
 XRdamp tank vdd gnd sky130_fd_pr__res_high_po w=0.69 l=5.25
 
-* output tap, tuned with L2 = 5 nH for a ratio near 2.6
+* blocker clamp
+* A diode-connected lvt nfet takes the tank's swing above about vdd + 0.75 V under a
+* 0 dBm in-band blocker, so M4 stays within 1.98 V drain to source. It sits in its own
+* p-well over deep n-well with its body at its source. It returns through its own pin
+* to the coil's supply end: returned to the local bypass, its capacitance drives the
+* bypass and ESL resonance near 3.2 GHz, and K fell below 1 at the hot corners.
+XMclamp tank tank clamp clamp sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+
+* output tap, tuned with L2 = 4.6 nH for a ratio near 2.6
 * C1 0.85 pF, bottom plate on out where the swing is smaller
 XC1 tank out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * C2 1.4 pF

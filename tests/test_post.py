@@ -162,3 +162,111 @@ def test_noise_figures_refuse_sources_that_do_not_add_up(run_case):
     path.write_text("\n".join(lines) + "\n")
     with pytest.raises(MeasurementError):
         post.noise_figures(folder)
+
+
+def synthetic_blocker(folder, gain_after=17.0, peaks=None, drop=None, windows=None):
+    """A tone with a 60 ns burst, the output at a known gain before and after it.
+
+    peaks maps a device to the peak of a sine added to its drain during the burst.
+    """
+    frequency = 2.44e9
+    # sixteen points a cycle, so the sampled sine reaches its peaks exactly
+    time = np.arange(int(2.2e-6 * frequency * 16) + 1) / (16 * frequency)
+    burst = (time >= 100e-9) & (time < 162e-9)
+    tone = np.sqrt(8 * 50 * 1e-3) * 10 ** (-40 / 20)
+    level = np.where(burst, np.sqrt(8 * 50 * 1e-3), tone)
+    carrier = np.sin(2 * np.pi * frequency * time)
+    emf = level * carrier
+    gain = np.where(time < 1e-6, 17.0, gain_after)
+    out = emf / 2 * 10 ** (gain / 20)
+    columns = {"emf": emf, "out": out}
+    peaks = peaks or {}
+    for device in ("m1", "m2", "m3", "m4", "c1"):
+        extra = np.where(burst, peaks.get(device, 0.0) * carrier, 0.0)
+        columns[f"{device}_d"] = 1.0 + extra
+        columns[f"{device}_g"] = np.full(time.size, 0.5)
+        columns[f"{device}_s"] = np.zeros(time.size)
+    columns["c1_b"] = np.where(burst, -1.5 * carrier, 0.0)
+    for name in drop or ():
+        del columns[name]
+    write_table(folder / "blocker.txt", ["time"] + list(columns),
+                np.column_stack([time] + list(columns.values())))
+    values = {"burst_start": 100e-9, "burst_stop": 162e-9, "before_start": 70e-9, "before_stop": 100e-9,
+              "after_start": 2.162e-6, "after_stop": 2.192e-6, "tone_freq": frequency}
+    values.update(windows or {})
+    (folder / "blocker_windows.txt").write_text("".join(f"{name} = {value}\n" for name, value in values.items()))
+
+
+def test_blocker_figures_on_known_peaks_and_gain(tmp_path):
+    synthetic_blocker(tmp_path, gain_after=16.7, peaks={"m2": 0.9, "m4": 0.4})
+    figures = post.blocker_figures(tmp_path)
+    assert figures["gain_before_db"] == pytest.approx(17.0, abs=0.01)
+    assert figures["recovery_db"] == pytest.approx(0.3, abs=0.01)
+    assert figures["burst_dbm"] == pytest.approx(0.0, abs=0.05)
+    assert figures["tone_dbm"] == pytest.approx(-40.0, abs=0.05)
+    # drain at 1 V plus the burst's sine, gate at 0.5 V, source at 0 V
+    assert figures["m2_ds_peak_v"] == pytest.approx(1.9, abs=0.01)
+    assert figures["m2_gd_peak_v"] == pytest.approx(1.4, abs=0.01)
+    assert figures["m1_ds_peak_v"] == pytest.approx(1.0, abs=0.01)
+    assert figures["m1_gs_peak_v"] == pytest.approx(0.5, abs=0.01)
+    # only the clamp, which is off at bias, has its gate-bulk voltage judged
+    assert figures["c1_gb_peak_v"] == pytest.approx(2.0, abs=0.01)
+    assert "m1_gb_peak_v" not in figures
+    assert figures["stress_v"] == pytest.approx(2.0, abs=0.01)
+
+
+@pytest.mark.parametrize("first, second", [("m2", "m4"), ("m4", "m2")])
+def test_blocker_stress_is_the_worst_device_in_either_order(tmp_path, first, second):
+    synthetic_blocker(tmp_path, peaks={first: 1.2, second: 0.7})
+    figures = post.blocker_figures(tmp_path)
+    assert figures["stress_v"] == pytest.approx(2.2, abs=0.01)
+    assert figures[f"{first}_ds_peak_v"] > figures[f"{second}_ds_peak_v"]
+
+
+@pytest.mark.parametrize("gain_after", [16.6, 17.4])
+def test_blocker_recovery_counts_a_change_either_way(tmp_path, gain_after):
+    synthetic_blocker(tmp_path, gain_after=gain_after)
+    assert post.blocker_figures(tmp_path)["recovery_db"] == pytest.approx(0.4, abs=0.01)
+
+
+@pytest.mark.parametrize("drop, windows", [
+    (["m3_g"], None),
+    (["m4_d", "m4_g", "m4_s"], None),
+    (None, {"after_start": 1.0e-6, "after_stop": 1.03e-6}),
+    (None, {"burst_stop": 130e-9}),
+])
+def test_blocker_figures_refuse_missing_terminals_and_bad_windows(tmp_path, drop, windows):
+    synthetic_blocker(tmp_path, drop=drop, windows=windows)
+    with pytest.raises(MeasurementError):
+        post.blocker_figures(tmp_path)
+
+
+def test_blocker_figures_refuse_a_garbled_file(tmp_path):
+    synthetic_blocker(tmp_path)
+    path = tmp_path / "blocker.txt"
+    lines = path.read_text().splitlines()
+    lines[1000] = lines[1000].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.blocker_figures(tmp_path)
+    (tmp_path / "blocker_windows.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.blocker_figures(tmp_path)
+
+
+def test_loop_figures_on_a_known_loop_and_supply(run_case):
+    folder = run_case("loop_supply_known.sp")
+    figures = post.loop_figures(folder)
+    # T = gm / (2 / 1k + j w 1 fF), greatest at the low band edge
+    expected = 10e-3 / abs(2e-3 + 2j * np.pi * 2.40e9 * 1e-15)
+    assert figures["loop_gain_band_max"] == pytest.approx(expected, rel=1e-3)
+    # |0.2 + j w 10 pH|, greatest at the high band edge
+    assert figures["supply_z_band_max_ohm"] == pytest.approx(abs(0.2 + 2j * np.pi * 2.48e9 * 10e-12), rel=1e-3)
+    assert figures["supply_z_max_ghz"] == pytest.approx(10.0, abs=0.01)
+
+
+def test_loop_figures_refuse_a_missing_supply_sweep(run_case):
+    folder = run_case("loop_supply_known.sp")
+    (folder / "supply.txt").unlink()
+    with pytest.raises(MeasurementError):
+        post.loop_figures(folder)
