@@ -3,10 +3,9 @@
 PYTHON ?= python3
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
-BENCHES := sp noise p1db tran loop
+BENCHES := sp noise p1db tran loop blocker
 
-.PHONY: all typical test signoff loop-corners clean $(BENCHES)
-CORNERS := tt ss_hot ss_cold ff_cold ff_hot
+.PHONY: all typical test signoff crossings clean $(BENCHES)
 
 all: typical
 
@@ -14,7 +13,7 @@ all: typical
 typical: $(BENCHES)
 	@echo
 	@head -n 2 build/signoff/lna.sim.sp/spec/table.md
-	@for bench in sp noise p1db tran; do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+	@for bench in sp noise p1db tran loop blocker; do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
 
 # Python packages for the measurement code and the tests
 build/setup.stamp: requirements.txt
@@ -27,9 +26,11 @@ $(BENCHES): build/setup.stamp
 test: build/setup.stamp
 	$(PYTHON) -m pytest -q tests
 
-# Stage-2 loop gain through the supply at each corner (a design bench, no row)
-loop-corners: build/setup.stamp
-	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --samples 0 | head -n 1; done
+# The shortest bench of each block at the crossings of the specification's ranges (outside CI)
+CROSSINGS := ss_cold_low,ff_hot_high,ff_cold_low,ss_hot_high,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot
+crossings: build/setup.stamp
+	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker --corner $(CROSSINGS) --samples 0 --out build/crossings
+	@cat build/crossings/spec/table.md
 
 # Every corner, mismatch and row, as CI runs it
 signoff:

@@ -36,8 +36,8 @@ Xesl_clamp1 vdd_core clamp1 bypass_esl scale={esl_scale}
 
 * Stage 2 and output tap
 Xs2 in2 vbias2_s2 vcas_s2 tank rf_out vdd_s2 clamp2 gnd_core lna_stage2
-* 4.6 nH, from 5 nH, for the tank clamp's capacitance
-XL2 tank vdd_core coil ind=4.6n
+* 4.4 nH, from 5 nH, for the tank clamp's capacitance
+XL2 tank vdd_core coil ind=4.4n
 Xesl2 vdd_core vdd_s2 bypass_esl scale={esl_scale}
 Xesl_clamp2 vdd_core clamp2 bypass_esl scale={esl_scale}
 Xpad_out rf_out gnd_core rf_pad scale={pad_scale}

@@ -54,9 +54,9 @@ XRdamp tank vdd gnd sky130_fd_pr__res_high_po w=0.69 l=5.25
 * p-well over deep n-well with its body at its source. It returns through its own pin
 * to the coil's supply end: returned to the local bypass, its capacitance drives the
 * bypass and ESL resonance near 3.2 GHz, and K fell below 1 at the hot corners.
-XMclamp tank tank clamp clamp sky130_fd_pr__nfet_01v8_lvt w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMclamp tank tank clamp clamp sky130_fd_pr__nfet_01v8_lvt w=140 l=0.15 nf=28 ad=20.3 as=21.75 pd=148.12 ps=158.7
 
-* output tap, tuned with L2 = 4.6 nH for a ratio near 2.6
+* output tap, tuned with L2 = 4.4 nH for a ratio near 2.6
 * C1 0.85 pF, bottom plate on out where the swing is smaller
 XC1 tank out sky130_fd_pr__cap_mim_m3_1 w=20 l=20
 * C2 1.4 pF
