@@ -1,9 +1,10 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the
+Each entry is a failure met while building the amplifier, with its cause and the
 fix. Figures named here come from the block harnesses or from ``signoff sim`` at
-the corner given, on the schematic.
+the corner given, on the schematic. The entries from "Devices overstressed by a
+0 dBm blocker" on belong to the circuit changes made before layout.
 
 Noise figure read 0.4 dB low
 ----------------------------
@@ -106,3 +107,81 @@ Harness figures without the kit's compatibility mode
 points taken in a plain ngspice run differ from it by about 2 % in current, so block
 harness figures are indicative. Every figure in the README comes from a ``signoff``
 run.
+
+Devices overstressed by a 0 dBm blocker
+---------------------------------------
+
+A 60 ns burst of 0 dBm at 2.44 GHz drives stage 1 from rail to rail. At ff_cold
+(``blocker`` bench) d1 swung from -0.16 to 3.67 V, so M2 saw 2.81 V drain to source,
+M3's gate swung from -0.81 to 2.69 V (2.14 V gate to source) and the tank drove M4 to
+2.26 V drain to source, all against the 1.98 V rating. d1 is a square wave under the
+burst: M1 pulls it to ground, and L1 flings it up once M1 lets go. M2's source sits
+near 0.8 V at that moment, so d1 may rise only about 0.8 V above vdd at 1.98 V.
+Clamping d1 that tightly would take tens of mA, which no small device carries, and
+clamping its fall would take M1's whole peak current. Three attempts were recorded.
+
+1. Diode-connected nfet_01v8 clamps (200 um on d1, 100 um on the tank) from each tank
+   to its local supply, and the stage-1 cascode gate from a divider at 0.83 vdd. All
+   four devices stayed under 1.98 V at ff_cold (M2 1.94 V), but at 1.62 V the divider
+   put vcas1 at 1.33 V, M2's source sank, and M2 reached 1.99 V at tt and 2.03 V at
+   ss_cold. ICP1 at ss_cold fell from -20.4 to -21.9 dBm, because stage 2 shared that
+   lower vcas. K fell to -0.88 at ss_hot (see the next entry).
+2. The clamps moved onto their own pins and vcas split in two: vcas2 for stage 2 from
+   the diode stack as before, vcas1 tapped 38 % of the way up the stack's feed
+   resistor. K came back, but vcas1 rose to 1.61 V at tt. The replica cascode XMC0 then
+   ran with 75 mV across it, so the replica's drain sat 80 mV below M1's and the supply
+   current rose by 0.07 mA at tt and 0.4 mA at ff_cold. The operating point at ff_hot
+   also settled with the reference pin at 3 kV (see below).
+3. The clamps changed to nfet_01v8_lvt, whose lower threshold holds d1 about 0.07 V
+   lower for the same width, and vcas1 tapped 25 % of the way up. Every device then
+   stays under 1.98 V at every corner, with the least margin on M2 at ff_cold.
+
+The clamps are 200 um on d1 and 140 um on the tank, each in an isolated p-well with
+its body at its source. A body at gnd would put up to 2.9 V between gate and body.
+The clamp capacitance retuned L1 from 12.5 to 10 nH and L2 from 5 to 4.4 nH. Typical
+S21 fell from 16.2 to 15.1 dB, of which 0.3 dB came from splitting vcas (see "Stages
+coupled through the shared cascode bias"). ICP1 improved at the cold corners, because
+vcas2 no longer moves with stage 1, and the noise figure did not move.
+
+K below 1 from the tank clamp's return
+--------------------------------------
+
+With the tank clamp's source on stage 2's local supply (vdd_s2), K fell to -0.88 at
+ss_hot and 0.89 at ff_hot near 3.4 GHz, where |S22| passed 1, and the loop gain
+through the supply rose from 0.05 to 0.40 at 3.2 to 3.4 GHz. The stage bypass (51 pF)
+and its 50 pH ESL form a parallel resonance near 3.2 GHz seen from vdd_s2, and the
+clamp's capacitance pushes tank current into it. Each clamp now returns through its
+own pin and its own 50 pH wire to the coils' supply end (vdd_core). K at ss_hot is
+above 100 again and the loop gain peaks at 0.05.
+
+Stages coupled through the shared cascode bias
+----------------------------------------------
+
+This one is not a failure but it explains a figure. With one vcas net feeding both
+cascode gates through their bias lines, S12 at tt was -48 dB. After vcas1 and vcas2
+were split, S12 is near -80 dB and S21 is 0.3 dB lower, so a path through the shared
+cascode bias carried some of the reverse and forward coupling.
+
+Reference pin at kilovolts in the operating point
+-------------------------------------------------
+
+After the bias change the operating point at ff_hot settled with the reference pin
+at 3125 V, 0.7 mA of supply current and the replica's drain at 9 V. The ideal
+reference source had found a solution in which the replica's drain junction breaks
+down. No transient shows it, but every small-signal bench starts from that operating
+point. A 1 um nfet from the pin to vdd (XMPIN), diode-connected on the pin side, now
+bounds the pin to a threshold above vdd. In normal operation it has the pin below vdd
+and carries no current.
+
+Bypass fault not caught by K or the loop gain
+----------------------------------------------
+
+The planted fault that leaves out stage 2's local RF bypass was meant to fail K or
+the quiet row. With the clamps on their own returns and the split cascode bias, it
+moves neither: K stays above 290 and the in-band loop gain rises only from 0.010 to
+0.015 at tt. It does raise the impedance from vdd_core to gnd in band from 0.21 to
+0.33 ohm at tt and from 0.28 to 0.42 ohm at ss_hot, against the 0.3 ohm that the
+architecture budgets for the supply. The loop bench now also drives a test current
+into vdd_core, and the row supply_z holds that impedance to 0.3 ohm at every corner.
+The fault fails that row.
+
