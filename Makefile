@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 BENCHES := sp noise p1db tran loop
 
-.PHONY: all typical test signoff loop-corners clean $(BENCHES)
+.PHONY: all typical test signoff loop-corners mismatch clean $(BENCHES)
 CORNERS := tt ss_hot ss_cold ff_cold ff_hot
 
 all: typical
@@ -30,6 +30,14 @@ test: build/setup.stamp
 # Stage-2 loop gain through the supply at each corner (a design bench, no row)
 loop-corners: build/setup.stamp
 	@for corner in $(CORNERS); do $(SIGNOFF) sim $(CONFIG) loop --corner $$corner --samples 0 | head -n 1; done
+
+# Supply power over 60 mismatch samples at tt (a design run, not in CI)
+# The statistics are printed even when a sample breaks its row, and then the run fails.
+MISMATCH_SAMPLES := 60
+mismatch: build/setup.stamp
+	@status=0; $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples $(MISMATCH_SAMPLES) -j 4 || status=$$?; \
+	echo; $(PYTHON) -m measure.spread build/signoff/lna.sim.tran/spec/values.csv power_mismatch $(MISMATCH_SAMPLES) \
+	&& exit $$status
 
 # Every corner, mismatch and row, as CI runs it
 signoff:
