@@ -2,13 +2,17 @@
 
 .subckt lna_bias iref vbias1 vbias2 vcas vdd gnd
 
-* reference branch, a cascoded M1 replica
-* The reference enters at the replica's gate, so the pin sits one Vgs above gnd and a
-* reference source from vdd keeps its headroom at 1.62 V. XMC0 puts XMR1's drain where
-* M2 puts M1's, which matters because DIBL moves the current about 10 % per 100 mV.
-XMC0 iref cas mid1 gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ M2 replica 32:1
-XMR1 mid1 iref gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ M1 replica 32:1
-XRB1 iref vbias1 gnd sky130_fd_pr__res_high_po w=0.69 l=9.49                                        $ 5 kohm filter
+* M1 replica, cascoded, at 200 uA from XMP3
+* Each device is two units of the first cut's 2-finger replica. Doubling the area halves
+* the mismatch variance against M1, and the kit scales a device's corner shift with its
+* total width, so repeating the unit keeps the corner tracking of the first cut. The
+* cascode puts the replica's drain where M2 puts M1's, because DIBL moves the current
+* about 10 % per 100 mV.
+XMC0_0 ref1 cas mid1 gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ M2 replica 16:1
+XMC0_1 ref1 cas mid1 gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XMR1_0 mid1 ref1 gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ M1 replica 16:1
+XMR1_1 mid1 ref1 gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16
+XRB1 ref1 vbias1 gnd sky130_fd_pr__res_high_po w=0.69 l=9.49                                           $ 5 kohm filter
 
 * cascode gate bias
 * Two stacked diodes fed from vdd. The replicas' cascodes take it ahead of the filter,
@@ -19,14 +23,20 @@ XMV2 cas cas vmid gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd
 XMV1 vmid vmid gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRCF cas vcas gnd sky130_fd_pr__res_high_po w=0.35 l=21                                           $ 20 kohm filter
 
-* copy of the reference into the pfet mirror, cascoded as the reference branch
-XMCP copy iref gnd gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16    $ as XMR1
-XMCB pgate cas copy gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16  $ as XMC0
+* reference pin and its copy into the pfet mirror
+* The reference enters a long diode, so the pin sits one Vgs above gnd and a reference
+* source from vdd keeps its headroom at 1.62 V. The pair only carries a current ratio, so
+* it can be 4 um long, where its mismatch is small against the short replicas'.
+XMREF iref iref gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=4 nf=4 ad=8.7 as=13.05 pd=61.16 ps=91.74
+XMCP copy iref gnd gnd sky130_fd_pr__nfet_01v8 w=30 l=4 nf=2 ad=4.35 as=8.7 pd=30.58 ps=61.16           $ 50 uA
+XMCB pgate cas copy gnd sky130_fd_pr__nfet_01v8 w=10 l=0.15 nf=2 ad=1.45 as=2.9 pd=10.58 ps=21.16   $ holds the copy's drain off pgate
 
-* pfet mirror, long and lvt for headroom at 1.62 V
-* XMP2 is four fingers short of XMP1 to cancel the offset of the single-finger XMR3.
-XMP1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=240 l=1 nf=48 ad=34.8 as=36.25 pd=253.92 ps=264.5
-XMP2 vbias2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=220 l=1 nf=44 ad=31.9 as=33.35 pd=232.76 ps=243.34
+* pfet mirror, lvt for headroom at 1.62 V
+* At 4 um the outputs move about 1 % while vdd swings their drains. XMP2 is one finger
+* short of 2:1, which holds M3 at 2.33 mA as in the first cut.
+XMP1 pgate pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=120 l=4 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XMP2 vbias2 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=235 l=4 nf=47 ad=34.8 as=34.8 pd=253.92 ps=253.92
+XMP3 ref1 pgate vdd vdd sky130_fd_pr__pfet_01v8_lvt w=480 l=4 nf=96 ad=69.6 as=71.05 pd=507.84 ps=518.42
 
 * M3 replica
 XRD3 vbias2 drain3 gnd sky130_fd_pr__res_high_po w=1.41 l=12                                       $ holds XMR3 at M3's Vds
