@@ -1,7 +1,7 @@
 Design notes
 ============
 
-Each entry is a failure met while building the first cut, with its cause and the
+Each entry is a failure met while building the amplifier, with its cause and the
 fix. Figures named here come from the block harnesses or from ``signoff sim`` at
 the corner given, on the schematic.
 
@@ -34,7 +34,8 @@ low with the 20:1 resistor ratio at the low vcas it was tuned for. With M3 at 24
 fingers, Rs2 as 24 units and the replica as one finger with one unit, M3 runs at
 2.33 mA at tt against 2.4 mA, and from 2.10 mA (ss_cold) to 2.61 mA (ff_cold) over
 the corners (operating point of the sp deck at each corner, with signoff's start-up
-file). The spread at the cold corners is left for the corner release.
+file). The spread at the cold corners is left for the corner release. The 4 um pfet
+mirror of the later bias narrowed it (see Supply power spread under mismatch).
 
 pfet mirror error of 9 %
 ------------------------
@@ -42,6 +43,7 @@ pfet mirror error of 9 %
 A 40 um, 0.5 um long lvt pfet mirror gave a 9 % copy error from channel-length
 modulation, because its two sides sit at different drain voltages. The mirror is now
 1 um long, and XMP2 is trimmed to 44 fingers against XMP1's 48 to cancel the rest.
+The mirror later went to 4 um (see Supply power spread under mismatch).
 
 Stage 1 gain of 2.9
 -------------------
@@ -78,7 +80,8 @@ which gave vcas directly. The pin then sat at vcas, 1.61 V at ss_hot and 1.72 V 
 ss_cold, where vdd is 1.62 V. The bench's ideal current source hid that a real
 reference from vdd could never drive it. The reference now enters at the gate of a
 cascoded M1 replica, one Vgs above gnd (0.71 to 0.83 V), and vcas comes from two
-stacked diodes fed from vdd through 12 kohm.
+stacked diodes fed from vdd through 12 kohm. The pin later moved to a long diode of its
+own (see Supply power spread under mismatch).
 
 Reference pin at 3.3 V during power-up
 --------------------------------------
@@ -106,3 +109,146 @@ Harness figures without the kit's compatibility mode
 points taken in a plain ngspice run differ from it by about 2 % in current, so block
 harness figures are indicative. Every figure in the README comes from a ``signoff``
 run.
+
+Supply power spread under mismatch
+----------------------------------
+
+Sixty mismatch samples of the tran bench at tt (``make mismatch`` on the first-cut
+bias, schematic) gave a mean supply power of 10.55 mW and a sigma of 0.544 mW, so
+mean + 3 sigma was 12.19 mW, over the 12 mW limit. The 2-finger M1 replica at the
+reference pin set both stages. M1 took the replica's gate voltage directly, and M3
+took it through a 2-finger copy (XMCP) into the pfet mirror, so the replica's
+threshold mismatch moved both stage currents the same way.
+
+We found the culprits by taking out the mismatch of one device at a time in a scratch
+copy of the netlist. The kit divides its mismatch term by sqrt(l*w*mult) and uses
+mult nowhere else, so ``mult=1e6`` on one instance removes its mismatch and nothing
+more. An operating-point deck run through ``signoff sim`` gives the same 60 powers as
+the tran bench in a few seconds. The table gives the sigma of the supply power with
+only the named device mismatched (60 samples at tt, schematic).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Device
+     - First-cut bias
+     - Present bias
+   * - M1 replica (XMR1, now XMR1_0 and XMR1_1)
+     - 0.57 mW
+     - 0.23 mW
+   * - Copy into the pfet mirror (XMCP)
+     - 0.22 mW
+     - 0.03 mW
+   * - M3 replica (XMR3)
+     - 0.08 mW
+     - 0.08 mW
+   * - M1
+     - 0.05 mW
+     - 0.05 mW
+   * - Any other device
+     - 0.03 mW or less
+     - 0.03 mW or less
+
+The reference now enters a long diode (XMREF, 60/4 um), and XMCP is a 4 um copy of
+it at 50 uA into the pfet mirror. These two only carry a current ratio, so they need
+not track M1 and can be long, where their mismatch is small. A third pfet output
+(XMP3) feeds the M1 replica with 200 uA, and the replica and its cascode are each two
+units of the first cut's 2-finger devices, so M1 still runs at 3.2 mA (16:1). Stage 2
+no longer depends on the M1 replica at all. The pfet mirror is 4 um long with 24, 47
+and 96 fingers, and its drains at different voltages move the copies by about 1 %.
+
+.. list-table::
+   :header-rows: 1
+
+   * - ``make mismatch``, 60 samples at tt, schematic
+     - First-cut bias
+     - Present bias
+   * - Mean
+     - 10.55 mW
+     - 10.82 mW
+   * - Sigma (n - 1)
+     - 0.544 mW
+     - 0.258 mW
+   * - Mean + 3 sigma
+     - 12.19 mW
+     - 11.59 mW
+   * - Greatest
+     - 11.71 mW (sample 47)
+     - 11.56 mW (sample 1)
+
+The mean rises by 0.27 mW, which is the 150 uA that the bias now draws on top (the
+replica branch at 200 uA, less 50 uA in the copy). A larger replica does not pay.
+Each further 100 uA adds 0.18 mW to the mean, while a 6-finger replica would take
+only about 0.11 mW off 3 sigma (our estimate from the first table). A 2-finger
+replica fed the same way gave 10.66 mW and 11.65 mW (mean and mean + 3 sigma,
+scratch copy, schematic), with less margin.
+
+The corner tracking of M1 is kept to within about 1 %, and the long mirror removes
+most of M3's spread. The currents below are operating points at each corner through
+``signoff sim`` (schematic), and the pin voltage is the tran bench's.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - M1, first cut
+     - M1, present
+     - M3, first cut
+     - M3, present
+     - Pin, present
+   * - tt
+     - 3.208 mA
+     - 3.218 mA
+     - 2.334 mA
+     - 2.328 mA
+     - 0.77 V
+   * - ss_hot
+     - 3.184 mA
+     - 3.175 mA
+     - 2.225 mA
+     - 2.307 mA
+     - 0.77 V
+   * - ss_cold
+     - 3.179 mA
+     - 3.152 mA
+     - 2.095 mA
+     - 2.284 mA
+     - 0.79 V
+   * - ff_cold
+     - 3.366 mA
+     - 3.396 mA
+     - 2.605 mA
+     - 2.371 mA
+     - 0.76 V
+   * - ff_hot
+     - 3.345 mA
+     - 3.357 mA
+     - 2.403 mA
+     - 2.270 mA
+     - 0.74 V
+
+M1 replica fed from a 1 um pfet mirror
+--------------------------------------
+
+The first try fed the M1 replica from a third output of the old 1 um mirror. XMP3's
+drain sits at vdd less 0.77 V while XMP1 sits at one Vgs, so channel-length
+modulation moved the copy from -7.6 % (ss_cold) to +5.0 % (ff_cold) of its tt value,
+and M1 ran from 2.91 to 3.55 mA. At 4 um the copy moves from -1.2 % to +0.6 %
+(operating points through ``signoff sim``, schematic).
+
+Four-finger replica off at the corners
+--------------------------------------
+
+A single 4-finger instance (w = 20 um) as the M1 replica gave 3.12 mA at ss_cold and
+3.43 mA at ff_cold, against 3.15 and 3.40 mA with two 2-finger units (operating
+points through ``signoff sim``, schematic). The kit scales each instance's corner
+threshold shift by a factor of its total width, so the replica keeps the 2-finger
+unit the first cut was tuned with and repeats it.
+
+Power row missed in a five-corner run
+-------------------------------------
+
+``signoff sim`` judges every row at each corner it is given, including the rows that
+hold at tt only, so a five-corner tran run reports row power missed at ff_cold
+(12.37 mW) and exits 1. ``signoff run`` judges that row at tt only. Note also that
+``signoff sim`` takes one bench a call, so sp and tran are two runs.
