@@ -70,7 +70,7 @@ say so.
      - A strong blocker drives the cascodes past 1.98 V between terminals.
      - No nfet_01v8 terminal pair above 1.98 V up to compression, checked by the
        peak voltages that ``p1db`` prints. The highest is M4's drain to source,
-       1.82 V at ff_cold (whole ``signoff run``, schematic).
+       1.80 V at ff_cold (whole ``signoff run``, schematic).
      - ``p1db`` at every corner. The blocker bench with -10 and 0 dBm bursts at
        ff_cold comes in the second release.
    * - R7
