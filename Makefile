@@ -5,7 +5,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 BENCHES := sp noise p1db tran loop blocker
 
-.PHONY: all typical test signoff crossings clean $(BENCHES)
+.PHONY: all typical test signoff crossings mismatch clean $(BENCHES)
 
 all: typical
 
@@ -31,6 +31,14 @@ CROSSINGS := ss_cold_low,ff_hot_high,ff_cold_low,ss_hot_high,tt_low_cold,tt_low_
 crossings: build/setup.stamp
 	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker --corner $(CROSSINGS) --samples 0 --out build/crossings
 	@cat build/crossings/spec/table.md
+
+# Supply power over 60 mismatch samples at tt (a design run, not in CI)
+# The statistics are printed even when a sample breaks its row, and then the run fails.
+MISMATCH_SAMPLES := 60
+mismatch: build/setup.stamp
+	@status=0; $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples $(MISMATCH_SAMPLES) -j 4 || status=$$?; \
+	echo; $(PYTHON) -m measure.spread build/signoff/lna.sim.tran/spec/values.csv power_mismatch $(MISMATCH_SAMPLES) \
+	&& exit $$status
 
 # Every corner, mismatch and row, as CI runs it
 signoff:
