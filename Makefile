@@ -29,7 +29,7 @@ test: build/setup.stamp
 # The shortest bench of each block at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ss_cold_low,ff_hot_high,ff_cold_low,ss_hot_high,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot
 crossings: build/setup.stamp
-	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker --corner $(CROSSINGS) --samples 0 --out build/crossings
+	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker --corner $(CROSSINGS) --samples 0 --out build/crossings -j 8
 	@cat build/crossings/spec/table.md
 
 # Supply power over 60 mismatch samples at tt (a design run, not in CI)

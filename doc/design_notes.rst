@@ -141,16 +141,18 @@ clamping its fall would take M1's whole peak current. Three attempts were record
 
 The clamps are 200 um on d1 and 140 um on the tank, each in an isolated p-well with
 its body at its source. A body at gnd would put up to 2.9 V between gate and body.
-The clamp capacitance retuned L1 from 12.5 to 10 nH and L2 from 5 to 4.4 nH. Typical
-S21 fell from 16.2 to 15.1 dB, of which 0.3 dB came from splitting vcas (see "Stages
-coupled through the shared cascode bias"). ICP1 improved at the cold corners, because
-vcas2 no longer moves with stage 1, and the noise figure did not move.
+The clamp capacitance retuned L1 from 12.5 to 10 nH and L2 from 5 to 4.4 nH. In the
+whole ``signoff run`` (schematic) the greatest stress is 1.92 V (M2 at ff_cold),
+typical S21 is 15.2 dB against 16.2 dB before, of which 0.3 dB came from splitting
+vcas (see "Stages coupled through the shared cascode bias"), and the noise figure at
+tt is 2.60 dB against 2.58 dB. The worst ICP1 moved from -20.98 dBm (ss_cold) to
+-20.95 dBm (ff_cold), and the clamps' noise is under 0.1 % of the output noise.
 
 K below 1 from the tank clamp's return
 --------------------------------------
 
 With the tank clamp's source on stage 2's local supply (vdd_s2), K fell to -0.88 at
-ss_hot and 0.89 at ff_hot near 3.4 GHz, where |S22| passed 1, and the loop gain
+ss_hot and 0.89 at ff_hot near 3.4 GHz, where abs(S22) passed 1, and the loop gain
 through the supply rose from 0.05 to 0.40 at 3.2 to 3.4 GHz. The stage bypass (51 pF)
 and its 50 pH ESL form a parallel resonance near 3.2 GHz seen from vdd_s2, and the
 clamp's capacitance pushes tank current into it. Each clamp now returns through its
@@ -211,7 +213,7 @@ only the named device mismatched (60 samples at tt, schematic).
 
    * - Device
      - First-cut bias
-     - Present bias
+     - New bias
    * - M1 replica (XMR1, now XMR1_0 and XMR1_1)
      - 0.57 mW
      - 0.23 mW
@@ -241,7 +243,7 @@ and 96 fingers, and its drains at different voltages move the copies by about 1 
 
    * - ``make mismatch``, 60 samples at tt, schematic
      - First-cut bias
-     - Present bias
+     - New bias
    * - Mean
      - 10.55 mW
      - 10.82 mW
@@ -254,6 +256,11 @@ and 96 fingers, and its drains at different voltages move the copies by about 1 
    * - Greatest
      - 11.71 mW (sample 47)
      - 11.56 mW (sample 1)
+
+These figures were taken before the blocker changes. With vcas1 rising with the
+supply on top of the new bias (see "Devices overstressed by a 0 dBm blocker"),
+``make mismatch`` gives a mean of 10.89 mW, a sigma of 0.229 mW, mean + 3 sigma of
+11.58 mW and a greatest of 11.52 mW (sample 11), on the schematic.
 
 The mean rises by 0.27 mW, which is the 150 uA that the bias now draws on top (the
 replica branch at 200 uA, less 50 uA in the copy). A larger replica does not pay.
@@ -271,10 +278,10 @@ most of M3's spread. The currents below are operating points at each corner thro
 
    * - Corner
      - M1, first cut
-     - M1, present
+     - M1, new
      - M3, first cut
-     - M3, present
-     - Pin, present
+     - M3, new
+     - Pin, new
    * - tt
      - 3.208 mA
      - 3.218 mA
@@ -306,6 +313,12 @@ most of M3's spread. The currents below are operating points at each corner thro
      - 2.270 mA
      - 0.74 V
 
+Raising vcas1 for the blocker then moved M1 to 3.25 mA at tt and 3.53 mA at ff_cold
+(3.16 to 3.53 mA over the corners, operating points through ``signoff sim``,
+schematic). The replica's cascode runs with only 50 to 100 mV across it at the
+higher vcas1, so the replica's drain sits 70 to 140 mV below M1's. M3 stays within
+2.27 to 2.38 mA.
+
 M1 replica fed from a 1 um pfet mirror
 --------------------------------------
 
@@ -331,3 +344,93 @@ Power row missed in a five-corner run
 hold at tt only, so a five-corner tran run reports row power missed at ff_cold
 (12.37 mW) and exits 1. ``signoff run`` judges that row at tt only. Note also that
 ``signoff sim`` takes one bench a call, so sp and tran are two runs.
+
+Crossings of the specification's ranges
+---------------------------------------
+
+The five signed-off corners pair each process extreme with one supply and both
+passive extremes. ``make crossings`` runs sp, noise, p1db and blocker once at eight
+more corners from ``crossings/lna_crossings.toml``: each process extreme at the
+supply and passives that the five leave out, and typical process at both supply ends
+and both temperatures (typical passives). Every row held, so no row or pending item
+was added. The least margin is on the device stress, 1.94 V at ss, 1.98 V and 85 C
+with high passives, where M2 takes it. Figures are from that run, on the schematic.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Corner
+     - Process, supply, temperature, passives
+     - S21 (dB)
+     - NF (dB)
+     - S11 (dB)
+     - ICP1 (dBm)
+     - K
+     - Stress (V)
+   * - ss_cold_low
+     - ss, 1.62 V, -20 C, low
+     - 15.0
+     - 2.34
+     - -21.2
+     - -19.3
+     - 137
+     - 1.72
+   * - ff_hot_high
+     - ff, 1.62 V, 85 C, high
+     - 13.1
+     - 3.18
+     - -17.6
+     - -18.9
+     - 325
+     - 1.62
+   * - ff_cold_low
+     - ff, 1.98 V, -20 C, low
+     - 15.8
+     - 1.95
+     - -20.1
+     - -20.5
+     - 66
+     - 1.93
+   * - ss_hot_high
+     - ss, 1.98 V, 85 C, high
+     - 14.5
+     - 3.07
+     - -21.4
+     - -19.2
+     - 510
+     - 1.94
+   * - tt_low_cold
+     - tt, 1.62 V, -20 C
+     - 15.6
+     - 2.18
+     - -23.5
+     - -19.6
+     - 358
+     - 1.70
+   * - tt_low_hot
+     - tt, 1.62 V, 85 C
+     - 13.9
+     - 3.25
+     - -19.7
+     - -18.9
+     - 410
+     - 1.65
+   * - tt_high_cold
+     - tt, 1.98 V, -20 C
+     - 16.2
+     - 2.09
+     - -23.8
+     - -19.8
+     - 360
+     - 1.93
+   * - tt_high_hot
+     - tt, 1.98 V, 85 C
+     - 14.5
+     - 3.11
+     - -20.4
+     - -19.0
+     - 411
+     - 1.88
+
+abs(Delta) stays at 0.9964 or below and the gain change after the burst at 0.0003 dB or
+below at every crossing.

@@ -3,9 +3,9 @@ Design review
 
 The plan was reviewed before any circuit was drawn, by reviewers who saw only the
 specification and the plan. Each finding below comes with the case that failed, what
-we changed, and the test or run that now covers it. Two coverages arrive later: the
-corners (R5) and the blocker bench (R6) belong to the second release, so those rows
-say so.
+we changed, and the test or run that now covers it. Figures named in the last column
+come from one whole ``signoff run signoff/lna.toml`` on the schematic unless the row
+names another run.
 
 .. list-table::
    :header-rows: 1
@@ -26,9 +26,10 @@ say so.
        stage, 51 pF bulk) behind its 50 pH ESL, and the bond resonance is damped
        by separate R-C branches in ``lna_decap``.
      - ``sp`` rows k and delta at every corner; ``tran`` row quiet; the
-       ``loop`` bench, whose in-band loop gain is 0.046 at tt and 0.049 at worst
-       (``make loop-corners``, schematic), so below 0.1 at every corner; the parasitic sweep prints the supply
-       impedance (third release).
+       ``loop`` bench's rows loop (in-band loop gain below 0.1, at most 0.012)
+       and supply_z (vdd_core to gnd at most 0.3 ohm in band, at most 0.28 ohm)
+       at every corner; the planted fault fault_bypass, which fails supply_z;
+       the parasitic sweep (third release).
    * - R2
      - serious
      - The output current returned through the 0.3 nH ground that is also most of
@@ -36,9 +37,9 @@ say so.
        loop, S12 was -29 dB and K fell to 0.93.
      - M1's degeneration returns through its own port gnd_in and its own return
        model. Stage 2, the tap and every bypass return through gnd.
-     - ``sp`` prints s12_max_db and k_min at tt (-48.2 dB and K = 19.4 at tt in the whole ``signoff run``, schematic); the parasitic sweep
-       compares shared and split returns (third release); the model_gain row
-       (third release).
+     - ``sp`` prints s12_max_db and k_min (-79.9 dB and K = 383 at tt); the
+       parasitic sweep compares shared and split returns (third release); the
+       model_gain row (third release).
    * - R3
      - serious
      - The noise budget did not add up. With 8 dB ahead of stage 2, Rq and M3
@@ -46,9 +47,9 @@ say so.
      - Noise is budgeted as linear noise factors, stage 1 carries a voltage gain
        of about 5 from the source EMF to M3's gate, and the input Q is near 1.5.
      - ``noise`` prints nf_db and each device's share of the output noise at
-       every corner (2.58 dB at tt with the source at 55 % of the output
-       noise, Lg 16 %, M1 10 %, and stage 2 with Rq 14 %, in the whole
-       ``signoff run``, schematic); rows nf and nf_typical.
+       every corner (2.60 dB at tt with the source at 55 % of the output
+       noise, Lg 15 %, M1 10 %, and stage 2 with Rq 14 %); rows nf and
+       nf_typical.
    * - R4
      - serious
      - Stage 2 could not give 9 dB of gain and +6 dBm at its gate from 2 mA.
@@ -62,17 +63,17 @@ say so.
        halved the MIM spread.
      - Five corners, each process extreme meeting both passive extremes, with
        the MIM spread of +13.6 % and -12.7 % and 7 % detuning per tank budgeted.
-     - Every locked row at the five corners, which ``signoff run`` already
-       simulates. The corners are closed, and the crossings run once, in the
-       second release.
+     - Every locked row at the five corners. The crossings of the ranges that
+       the five corners leave out, eight more corners, were run once with
+       ``make crossings``, and every row held there (table in the design
+       notes).
    * - R6
      - serious
      - A strong blocker drives the cascodes past 1.98 V between terminals.
      - No nfet_01v8 terminal pair above 1.98 V up to compression, checked by the
        peak voltages that ``p1db`` prints. The highest is M4's drain to source,
-       1.80 V at ff_cold (whole ``signoff run``, schematic).
-     - ``p1db`` at every corner. The blocker bench with -10 and 0 dBm bursts at
-       ff_cold comes in the second release.
+       1.75 V at ff_cold. Beyond compression, see B1 and R8 below.
+     - ``p1db`` at every corner; the ``blocker`` bench's row blocker_stress.
    * - R7
      - moderate
      - The quiet row would fail on a working amplifier as a unit slip, a short
@@ -80,5 +81,115 @@ say so.
        into the bond resonance.
      - quiet_mv is listed in ``as_printed``, the idle window is 1 us long and
        opens 2.48 us after the ramp, five time constants of the slowest bias node, and the supply ramps in 20 ns.
-     - ``tran`` at every corner. The planted fault that removes a local bypass
-       comes with the faults.
+     - ``tran`` at every corner. The planted fault that removes stage 2's local
+       bypass moves neither K nor quiet, and fails the supply_z row instead
+       (see the design notes).
+
+Second round
+------------
+
+Before the core is drawn, the first release was simulated by hand at its worst
+cases, and the plan for the later releases was read by a reviewer with no part in
+it. The findings B1 to B4 come from those simulations of the landed schematic. R8 to
+R12 come from the review, which worked by hand and in numpy, and C1 is a case found
+by reading the plan and the specification.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - B1
+     - serious
+     - A 55 ns, 0 dBm burst at 2.44 GHz at ff_cold drove d1 to 3.68 V, M2 to
+       2.81 V drain to source, M3 to 2.14 V gate to source and M4 to 2.27 V
+       drain to source, against the 1.98 V rating.
+     - A diode-connected nfet_01v8_lvt in an isolated p-well across each tank
+       (200 um on d1, 140 um on the tank), each returned through its own pin to
+       the coils' supply end, and vcas1 for stage 1 tapped off the cascode
+       feed so it rises with the supply. L1 went to 10 nH and L2 to 4.4 nH.
+       Three attempts are in the design notes.
+     - Row blocker_stress at every corner, at most 1.92 V (M2 at ff_cold);
+       ``make crossings``.
+   * - B2
+     - moderate
+     - 60 mismatch samples of the tran bench at tt gave mean + 3 sigma of
+       12.19 mW, over the 12 mW limit, while the ten locked samples passed.
+     - The reference enters a long diode, a 4 um pfet mirror feeds a doubled
+       M1 replica at 200 uA, and stage 2 no longer hangs on the M1 replica.
+     - ``make mismatch``: mean + 3 sigma 11.58 mW, greatest 11.52 mW (60
+       samples at tt, schematic); row power_mismatch.
+   * - B3
+     - moderate
+     - The stage-2 loop through the supply was checked by hand only, so CI
+       would pass a change that raised it.
+     - A row on the loop bench.
+     - Row loop at every corner, at most 0.012 in band.
+   * - B4
+     - moderate
+     - ICP1 had 1.0 dB of margin at ss_cold, so any clamp or retune could
+       break it.
+     - ICP1 was run at every corner after each change to the clamps and the
+       cascode bias. The worst corner moved from -20.98 dBm (ss_cold) to
+       -20.95 dBm (ff_cold).
+     - Row icp1 at every corner, at least -20.95 dBm (ff_cold). A two-tone
+       transient at -35 dBm a tone (2.439 and 2.441 GHz), run once by hand on
+       the schematic and not kept as a bench, put IIP3 near -10.0 dBm at
+       ss_cold and -10.9 dBm at ff_cold. The committed two-tone run comes with
+       the model (third release), see R12.
+   * - R8
+     - serious
+     - One large clamp across L1 would load d1 with about 1 pF, costing about
+       6 dB of S21 or, retuned, raising the stage-2 loop gain past 0.1, and would
+       leave M4 over its limit.
+     - A clamp on each tank, sized at ff_cold, and a stage-1 cascode bias that
+       rises with the supply, checked against ICP1 at the hot corners and the
+       loop row.
+     - Rows blocker_stress, icp1 and loop at every corner. The loop gain in
+       band is at most 0.012 and ICP1 at the hot corners -18.7 dBm (ss_hot)
+       and -18.0 dBm (ff_hot).
+   * - R9
+     - serious
+     - A diode stack at M3's gate conducts at bias when hot and pulls the gate
+       down, or protects M3 alone.
+     - M3's gate is left unclamped. Once d1 is held, M3's gate to source stays
+       near 1.5 V.
+     - Row blocker_stress (M3 gate to source at most 1.51 V, ss_cold); sp and
+       p1db rows at the hot corners.
+   * - R10
+     - moderate
+     - A stress row over every terminal pair includes drain to bulk, which any
+       tone above about -47 dBm breaks at ff_cold while ICP1 needs a 0.5 V tank
+       swing.
+     - The stress figure takes gate-source, gate-drain and drain-source of
+       M1 to M4 and the clamps, and gate-bulk only of the clamps, which are off
+       at bias. Drain and source to bulk are junctions and are left out.
+     - ``blocker`` bench and its tests (``tests/test_post.py``).
+   * - R11
+     - serious
+     - Extracted leaves may carry every finger as its own device and make the
+       transient benches many times slower.
+     - One extracted tran and p1db run is timed before the leaves go into CI.
+     - Comes with the layout (second release, part two).
+   * - R12
+     - moderate
+     - The model's IIP3 depends on where its cubic fit stops, and a cascade of
+       separately driven stages opens the supply loop.
+     - Each cubic is fitted up to its stage's own 1 dB point, stage 1 is
+       simulated loaded by the active stage 2, and a transistor two-tone run
+       checks the model.
+     - Comes with the model (third release).
+   * - C1
+     - serious
+     - The 1.98 V device limit was judged only up to compression. A 0 dBm
+       blocker was to be recorded but not judged, so gates that the blocker
+       damages would ship with every locked row passing.
+     - The blocker bench has two failing rows of its own: device stress at
+       most 1.98 V and the tone's gain 2 us after the burst within 0.5 dB.
+     - Rows blocker_stress and blocker_recovery at every corner (recovery at
+       most 0.0004 dB).
+
