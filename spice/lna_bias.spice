@@ -19,9 +19,8 @@ XRB1 ref1 vbias1 gnd sky130_fd_pr__res_high_po w=0.69 l=9.49                    
 * 1.62 V for the stage-2 swing at compression. vcas1 is tapped a quarter of the way up
 * the feed resistor, so it rises with the supply (1.42 V at ff_hot, 1.59 V at ff_cold).
 * Under a 0 dBm blocker at 1.98 V that lifts M2's source far enough for d1's clamped
-* swing. The replicas' cascodes take cas1 ahead of its filter, so it rises with the
-* supply while the stage decap is still charging and the reference pin cannot run away
-* at power-up.
+* swing. The replicas' cascodes take cas1 ahead of its filter, so they are biased as
+* soon as the supply is up, while the stage decap is still charging.
 XRV1 vdd cas1 gnd sky130_fd_pr__res_high_po w=0.69 l=22.5                                              $ 10.6 kohm
 XRV2 cas1 cas gnd sky130_fd_pr__res_high_po w=0.69 l=7.5                                               $ 3.5 kohm, so vcas1 = vcas2 + 0.25 (vdd - vcas2)
 XMV2 cas cas vmid gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
