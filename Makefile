@@ -13,7 +13,7 @@ all: typical
 typical: $(BENCHES)
 	@echo
 	@head -n 2 build/signoff/lna.sim.sp/spec/table.md
-	@for bench in sp noise p1db tran loop blocker; do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
+	@for bench in $(BENCHES); do tail -n +3 build/signoff/lna.sim.$$bench/spec/table.md; done
 
 # Python packages for the measurement code and the tests
 build/setup.stamp: requirements.txt

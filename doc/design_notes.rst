@@ -148,6 +148,18 @@ vcas (see "Stages coupled through the shared cascode bias"), and the noise figur
 tt is 2.60 dB against 2.58 dB. The worst ICP1 moved from -20.98 dBm (ss_cold) to
 -20.95 dBm (ff_cold), and the clamps' noise is under 0.1 % of the output noise.
 
+Kit diodes and other clamps left out
+------------------------------------
+
+Before the nfet clamps, we tried the kit's p+/n-well diode (diode_pd2nw_05v5) as a
+clamp with no gate to stress. Its I-V in ngspice 45 with the combined models is not
+physical (1 uA at 0.62 V, 1 mA only 12 mV higher and 5 mA at 0.87 V, forced-current
+sweep at tt), and the blocker transient with it stalled. The n+/p-well diode was as
+erratic. A diode-connected pfet_01v8 carries about 0.1 mA per 20 um at 0.85 V, so the
+20 mA that d1 needs would take over 2 mm of gate. An nfet clamp with its body at gnd
+sees up to 2.9 V from gate to body and, with Vsb near 1.9 V, clamps about 0.35 V
+later by our estimate of the body effect. That left the nfet in an isolated p-well.
+
 K below 1 from the tank clamp's return
 --------------------------------------
 
@@ -434,3 +446,16 @@ with high passives, where M2 takes it. Figures are from that run, on the schemat
 
 abs(Delta) stays at 0.9964 or below and the gain change after the burst at 0.0003 dB or
 below at every crossing.
+
+Two-tone level in compression
+-----------------------------
+
+A two-tone transient at -27 dBm a tone (2.439 and 2.441 GHz, run once by hand on the
+schematic) read IIP3 as -11.5 dBm at ss_cold and -12.7 dBm at ff_cold. The two tones
+add to a peak envelope 6 dB above each, so at -27 dBm the envelope reaches the
+single-tone compression point and IM3 no longer rises 3 dB per dB. At -35 dBm a tone
+the slope is 3.1 to 3.4 dB per dB and IIP3 reads -10.0 dBm at ss_cold and -10.9 dBm at
+ff_cold. At -40 dBm the IM3 products at tt sink to about -80 dBm, where the
+simulator's accuracy sets the slope. The two-tone bench of the third release must pick
+its level from that window.
+

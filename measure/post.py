@@ -114,12 +114,23 @@ def p1db_figures(folder, frequency=2.44e9):
     return figures
 
 
-def tran_figures(folder):
-    windows = read_assignments(folder / "tran_windows.txt")
-    needed = ("idle_start", "idle_stop", "tone_start", "tone_stop", "tone_freq")
+def read_windows(path, needed):
+    """The 'name = value' times that a deck prints, failing if any is missing."""
+    windows = read_assignments(path)
     missing = [name for name in needed if name not in windows]
     if missing:
-        raise MeasurementError(f"tran_windows.txt: no {', '.join(missing)}")
+        raise MeasurementError(f"{path.name}: no {', '.join(missing)}")
+    return windows
+
+
+def same_sweep(first, second, what):
+    if first.shape != second.shape or not np.allclose(first, second):
+        raise MeasurementError(f"{what} were swept over different frequencies")
+
+
+def tran_figures(folder):
+    windows = read_windows(folder / "tran_windows.txt",
+                           ("idle_start", "idle_stop", "tone_start", "tone_stop", "tone_freq"))
     if not windows["idle_stop"] - windows["idle_start"] >= 1e-6 * (1 - 1e-9):
         raise MeasurementError("the idle window is shorter than 1 us")
     wave = read_table(folder / "tran.txt", ("time", "out", "idd", "vdd", "ref", "emf"))
@@ -163,11 +174,9 @@ def terminal_peaks(wave, inside):
 
 
 def blocker_figures(folder):
-    windows = read_assignments(folder / "blocker_windows.txt")
-    needed = ("burst_start", "burst_stop", "before_start", "before_stop", "after_start", "after_stop", "tone_freq")
-    missing = [name for name in needed if name not in windows]
-    if missing:
-        raise MeasurementError(f"blocker_windows.txt: no {', '.join(missing)}")
+    windows = read_windows(folder / "blocker_windows.txt",
+                           ("burst_start", "burst_stop", "before_start", "before_stop",
+                            "after_start", "after_stop", "tone_freq"))
     burst = (windows["burst_start"], windows["burst_stop"])
     if not burst[1] - burst[0] >= 50e-9 * (1 - 1e-9):
         raise MeasurementError("the burst is shorter than 50 ns")
@@ -208,9 +217,7 @@ def blocker_figures(folder):
 def loop_figures(folder, low=2.40e9, high=2.48e9, centre=2.44e9):
     voltage = read_table(folder / "loop_voltage.txt", ("frequency", "forward", "return"))
     current = read_table(folder / "loop_current.txt", ("frequency", "probe"))
-    if voltage["frequency"].shape != current["frequency"].shape or not np.allclose(
-            voltage["frequency"], current["frequency"]):
-        raise MeasurementError("the two injections were swept over different frequencies")
+    same_sweep(voltage["frequency"], current["frequency"], "the two injections")
     frequency = np.real(voltage["frequency"])
     rf.require_span(frequency, low, high, "loop")
     gain = rf.tian_loop_gain(voltage["forward"], voltage["return"], current["probe"])
@@ -219,9 +226,7 @@ def loop_figures(folder, low=2.40e9, high=2.48e9, centre=2.44e9):
 
     # a unit test current, so the node voltage is the impedance
     supply = read_table(folder / "supply.txt", ("frequency", "impedance"))
-    if supply["frequency"].shape != voltage["frequency"].shape or not np.allclose(
-            supply["frequency"], voltage["frequency"]):
-        raise MeasurementError("the supply impedance was swept over other frequencies than the loop")
+    same_sweep(voltage["frequency"], supply["frequency"], "the supply impedance and the loop")
     impedance = np.abs(supply["impedance"])
     return {
         "supply_z_band_max_ohm": float(impedance[inside].max()),

@@ -270,3 +270,12 @@ def test_loop_figures_refuse_a_missing_supply_sweep(run_case):
     (folder / "supply.txt").unlink()
     with pytest.raises(MeasurementError):
         post.loop_figures(folder)
+
+
+def test_loop_figures_refuse_a_supply_sweep_on_other_frequencies(run_case):
+    folder = run_case("loop_supply_known.sp")
+    path = folder / "supply.txt"
+    lines = path.read_text().splitlines()
+    path.write_text("\n".join(lines[:-10]) + "\n")
+    with pytest.raises(MeasurementError):
+        post.loop_figures(folder)
