@@ -1,0 +1,337 @@
+"""Device primitives for the LNA leaves, drawn with klayout.db in um on the 5 nm grid."""
+
+import math
+import pathlib
+
+import klayout.db as db
+
+LAYERS = {
+    "dnwell": (64, 18), "nwell": (64, 20), "diff": (65, 20), "tap": (65, 44),
+    "poly": (66, 20), "licon": (66, 44), "polyres": (66, 13), "npc": (95, 20),
+    "nsdm": (93, 44), "psdm": (94, 20), "lvtn": (125, 44), "rpm": (86, 20),
+    "li": (67, 20), "mcon": (67, 44), "met1": (68, 20), "via": (68, 44),
+    "met2": (69, 20), "via2": (69, 44), "met3": (70, 20), "via3": (70, 44),
+    "met4": (71, 20), "capm": (89, 44), "boundary": (235, 4),
+}
+PINS = {"li": (67, 16), "met1": (68, 16), "met2": (69, 16), "met3": (70, 16), "met4": (71, 16)}
+TEXTS = {"li": (67, 5), "met1": (68, 5), "met2": (69, 5), "met3": (70, 5), "met4": (71, 5)}
+
+# cut size, spacing and the metal enclosures (below, above) of each via
+CUTS = {
+    ("li", "met1"): ("mcon", 0.17, 0.19, 0.0, 0.06),
+    ("met1", "met2"): ("via", 0.15, 0.17, 0.085, 0.085),
+    ("met2", "met3"): ("via2", 0.20, 0.20, 0.085, 0.085),
+    ("met3", "met4"): ("via3", 0.20, 0.20, 0.09, 0.065),
+}
+STACK = ["li", "met1", "met2", "met3", "met4"]
+
+# MOS geometry
+SD = 0.29          # source/drain column, 0.06 + licon + 0.06
+ENDCAP = 0.13      # poly past diffusion
+BAR_GAP = 0.35     # diffusion edge to gate bar, clears an opposite finger's endcap by 0.22
+BAR = 0.35         # gate bar height, licon + 0.09 each side
+TAP = 0.41         # tap ring width
+
+
+def snap(value):
+    return round(value / 0.005) * 0.005
+
+
+class Box:
+    def __init__(self, left, bottom, right, top):
+        self.left, self.bottom, self.right, self.top = left, bottom, right, top
+
+    @property
+    def width(self):
+        return self.right - self.left
+
+    @property
+    def height(self):
+        return self.top - self.bottom
+
+    @property
+    def cx(self):
+        return (self.left + self.right) / 2
+
+    @property
+    def cy(self):
+        return (self.bottom + self.top) / 2
+
+    def grow(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(self.left - dx, self.bottom - dy, self.right + dx, self.top + dy)
+
+    def join(self, other):
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom),
+                   max(self.right, other.right), max(self.top, other.top))
+
+    def __repr__(self):
+        return f"Box({self.left:.3f}, {self.bottom:.3f}, {self.right:.3f}, {self.top:.3f})"
+
+
+class Drawing:
+    """One leaf's top cell, with shapes given in um."""
+
+    def __init__(self, name):
+        self.layout = db.Layout()
+        self.layout.dbu = 0.001
+        self.cell = self.layout.create_cell(name)
+        self.name = name
+        self._index = {}
+
+    def layer(self, key, table=LAYERS):
+        spec = table[key]
+        if (spec, id(table)) not in self._index:
+            self._index[(spec, id(table))] = self.layout.layer(*spec)
+        return self._index[(spec, id(table))]
+
+    def rect(self, key, box, table=LAYERS):
+        shape = db.DBox(snap(box.left), snap(box.bottom), snap(box.right), snap(box.top))
+        if shape.width() <= 0 or shape.height() <= 0:
+            raise ValueError(f"{self.name}: empty {key} rectangle {box}")
+        self.cell.shapes(self.layer(key, table)).insert(shape)
+        return box
+
+    def pin(self, metal, box, net):
+        """A port: its metal, the pin shape and the label in the top cell."""
+        self.rect(metal, box)
+        self.rect(metal, box, PINS)
+        for table in (PINS, TEXTS):
+            text = db.DText(net, db.DTrans(db.DVector(snap(box.cx), snap(box.cy))))
+            self.cell.shapes(self.layer(metal, table)).insert(text)
+
+    def bbox(self):
+        box = self.cell.dbbox()
+        return Box(box.left, box.bottom, box.right, box.top)
+
+    def write(self, path, boundary=True):
+        if boundary:
+            self.rect("boundary", self.bbox())
+        path = pathlib.Path(path)
+        path.parent.mkdir(parents=True, exist_ok=True)
+        self.layout.write(str(path))
+
+
+# Cuts and vias
+
+def cut_array(drawing, cut, box, size, space, margin=0.0):
+    """Cuts of one size, centred in box less margin, as many as fit."""
+    inner = box.grow(-margin)
+    pitch = size + space
+    columns = max(1, int(math.floor((inner.width - size) / pitch + 1e-6)) + 1)
+    rows = max(1, int(math.floor((inner.height - size) / pitch + 1e-6)) + 1)
+    if inner.width < size - 1e-6 or inner.height < size - 1e-6:
+        raise ValueError(f"{drawing.name}: no room for {cut} in {box}")
+    x0 = snap(inner.cx - ((columns - 1) * pitch + size) / 2)
+    y0 = snap(inner.cy - ((rows - 1) * pitch + size) / 2)
+    for i in range(columns):
+        for j in range(rows):
+            x, y = x0 + i * pitch, y0 + j * pitch
+            drawing.rect(cut, Box(x, y, x + size, y + size))
+    return Box(x0, y0, x0 + (columns - 1) * pitch + size, y0 + (rows - 1) * pitch + size)
+
+
+def via(drawing, box, lower, upper):
+    """Every cut between two metals over box, with both metals drawn to box."""
+    start, stop = STACK.index(lower), STACK.index(upper)
+    for below, above in zip(STACK[start:stop], STACK[start + 1:stop + 1]):
+        cut, size, space, enclosure_below, enclosure_above = CUTS[(below, above)]
+        margin = max(enclosure_below, enclosure_above)
+        cut_array(drawing, cut, box, size, space, margin)
+        drawing.rect(below, box)
+        drawing.rect(above, box)
+    return box
+
+
+# MOS finger rows
+
+class Row:
+    """Positions that a leaf wires to: columns (S/D met1), gate bars and the body."""
+
+    def __init__(self):
+        self.columns = []      # (net, Box of met1)
+        self.bars = {}         # net -> Box of the met1 bar
+        self.diff = None
+        self.outline = None
+
+
+def mos_row(drawing, x, y, width, length, gates, columns, kind="n", lvt=False,
+            buses=None, bus_height=0.6, bus_space=0.3):
+    """One diffusion strip of fingers, left to right.
+
+    gates holds each finger's net and columns each source/drain's (one more). The
+    fingers of one gate name are strapped by one bar above the row, or below it where
+    the name is listed in buses["below"]. A name such as "s#left" gives net s a bar of
+    its own. buses maps each column net to the order of its met2 bus over the
+    diffusion, bottom up; a column net with no bus gets none.
+    """
+    if len(columns) != len(gates) + 1:
+        raise ValueError("a row needs one more column than gates")
+    row = Row()
+    pitch = SD + length
+    total = len(gates) * pitch + SD
+    diff = Box(x, y, x + total, y + width)
+    row.diff = drawing.rect("diff", diff)
+    implant = "nsdm" if kind == "n" else "psdm"
+    drawing.rect(implant, diff.grow(0.125))
+    below = set((buses or {}).get("below", ()))
+
+    # source and drain columns
+    for i, net in enumerate(columns):
+        cx = x + i * pitch
+        column = Box(cx, y, cx + SD, y + width)
+        licons = cut_array(drawing, "licon", column.grow(-0.06), 0.17, 0.17)
+        strip = drawing.rect("li", licons.grow(0.0, 0.08))
+        mcons = cut_array(drawing, "mcon", strip, 0.17, 0.19)
+        metal = drawing.rect("met1", mcons.grow(0.045, 0.06))
+        row.columns.append((net, metal))
+
+    # gates and their bars
+    spans = {}
+    for i, net in enumerate(gates):
+        gx = x + SD + i * pitch
+        spans.setdefault(net, []).append(gx)
+    for net, xs in spans.items():
+        if net in below:
+            top = y - BAR_GAP
+            bar = Box(min(xs) - 0.11, top - BAR, max(xs) + length + 0.11, top)
+        else:
+            bottom = y + width + BAR_GAP
+            bar = Box(min(xs) - 0.11, bottom, max(xs) + length + 0.11, bottom + BAR)
+        drawing.rect("poly", bar)
+        for gx in xs:
+            if net in below:
+                drawing.rect("poly", Box(gx, bar.top - 0.01, gx + length, y + width + ENDCAP))
+            else:
+                drawing.rect("poly", Box(gx, y - ENDCAP, gx + length, bar.bottom + 0.01))
+        licons = cut_array(drawing, "licon", bar.grow(-0.08, -0.09), 0.17, 0.17)
+        strap = drawing.rect("li", licons.grow(0.08))
+        drawing.rect("npc", bar.grow(0.1, 0.05))
+        mcons = cut_array(drawing, "mcon", strap.grow(-0.03, 0.0), 0.17, 0.19)
+        metal = drawing.rect("met1", mcons.grow(0.06, 0.08))
+        row.bars[net] = metal
+
+    gate_area = Box(x + SD, y - ENDCAP, x + total - SD, y + width + ENDCAP)
+    if lvt:
+        drawing.rect("lvtn", gate_area.grow(0.18).join(diff.grow(0.18, 0.0)))
+
+    # met2 buses over the diffusion, one per listed net
+    order = [net for net in (buses or {}).get("order", ())]
+    row.buses = {}
+    if order:
+        stride = bus_height + bus_space
+        first = y + (width - (len(order) * stride - bus_space)) / 2
+        if first < y + 0.1:
+            raise ValueError(f"{drawing.name}: {len(order)} buses do not fit a {width} um finger")
+        for k, net in enumerate(order):
+            bus = Box(x - 0.3, first + k * stride, x + total + 0.3, first + k * stride + bus_height)
+            drawing.rect("met2", bus)
+            row.buses[net] = bus
+            for column_net, metal in row.columns:
+                if column_net == net:
+                    spot = Box(metal.left, bus.bottom, metal.right, bus.top)
+                    cut_array(drawing, "via", spot, 0.15, 0.17, margin=0.055)
+    row.outline = diff.join(gate_area)
+    for bar in row.bars.values():
+        row.outline = row.outline.join(bar)
+    return row
+
+
+# Wells and taps
+
+def tap_ring(drawing, inner, kind="p", width=TAP):
+    """A tap ring outside inner, with licon, li and met1 all round; returns its met1 outer box."""
+    implant = "psdm" if kind == "p" else "nsdm"
+    outer = inner.grow(width)
+    sides = [Box(outer.left, outer.bottom, outer.right, inner.bottom),
+             Box(outer.left, inner.top, outer.right, outer.top),
+             Box(outer.left, inner.bottom, inner.left, inner.top),
+             Box(inner.right, inner.bottom, outer.right, inner.top)]
+    for side in sides:
+        drawing.rect("tap", side)
+        drawing.rect("li", side)
+        drawing.rect("met1", side)
+    for side in sides[:2]:
+        cut_array(drawing, "licon", side.grow(-0.12, -0.12), 0.17, 0.17)
+        cut_array(drawing, "mcon", side.grow(-0.12, -0.12), 0.17, 0.19)
+    for side in sides[2:]:
+        trimmed = Box(side.left, side.bottom + 0.3, side.right, side.top - 0.3)
+        cut_array(drawing, "licon", trimmed.grow(-0.12, 0.0), 0.17, 0.17)
+        cut_array(drawing, "mcon", trimmed.grow(-0.12, 0.0), 0.17, 0.19)
+    ring = Box(outer.left, outer.bottom, outer.right, outer.top)
+    drawing.rect(implant, Box(outer.left - 0.125, outer.bottom - 0.125, outer.right + 0.125, inner.bottom + 0.125))
+    drawing.rect(implant, Box(outer.left - 0.125, inner.top - 0.125, outer.right + 0.125, outer.top + 0.125))
+    drawing.rect(implant, Box(outer.left - 0.125, inner.bottom, inner.left + 0.125, inner.top))
+    drawing.rect(implant, Box(inner.right - 0.125, inner.bottom, outer.right + 0.125, inner.top))
+    return ring
+
+
+def nwell_around(drawing, inner, margin=0.5):
+    """An n-well over inner with its n-tap ring; returns the tap ring's outer box."""
+    ring = tap_ring(drawing, inner.grow(margin), kind="n")
+    drawing.rect("nwell", ring.grow(0.18))
+    return ring
+
+
+def isolated_pwell(drawing, inner, margin=0.5):
+    """A p-well over deep n-well: the p-tap ring at inner + margin and the n-well ring
+    that closes the deep n-well round it. Returns (p-tap ring, n-tap ring) outer boxes."""
+    ptap = tap_ring(drawing, inner.grow(margin), kind="p")
+    hole = ptap.grow(0.3)
+    well_in = 1.2
+    ntap_inner = hole.grow(0.27)
+    ntap = tap_ring(drawing, ntap_inner, kind="n")
+    outer = ntap.grow(0.3).join(hole.grow(well_in + 0.45))
+    drawing.rect("nwell", Box(outer.left, outer.bottom, outer.right, hole.bottom))
+    drawing.rect("nwell", Box(outer.left, hole.top, outer.right, outer.top))
+    drawing.rect("nwell", Box(outer.left, hole.bottom, hole.left, hole.top))
+    drawing.rect("nwell", Box(hole.right, hole.bottom, outer.right, hole.top))
+    drawing.rect("dnwell", outer.grow(-0.45))
+    return ptap, ntap, outer
+
+
+# Poly resistor
+
+def res_high_po(drawing, x, y, width, length, head=2.2):
+    """A vertical res_high_po with its body of exactly width x length from y up.
+    Returns the li boxes of the bottom and top heads."""
+    body = Box(x, y, x + width, y + length)
+    poly = Box(x, y - head, x + width, y + length + head)
+    drawing.rect("poly", poly)
+    drawing.rect("polyres", body)
+    heads = []
+    for low, high in ((y - head, y), (y + length, y + length + head)):
+        slot = Box(x + 0.08, low + 0.1, x + width - 0.08, high - 0.1)
+        count = max(1, int(math.floor((slot.width - 0.19) / 0.36 + 1e-6)) + 1)
+        x0 = snap(slot.cx - ((count - 1) * 0.36 + 0.19) / 2)
+        for k in range(count):
+            drawing.rect("licon", Box(x0 + k * 0.36, slot.bottom, x0 + k * 0.36 + 0.19, slot.top))
+        li = drawing.rect("li", Box(x, low, x + width, high))
+        heads.append(li)
+    return heads
+
+
+def resistor_marks(drawing, box):
+    """rpm, psdm and npc over one resistor or an array of them."""
+    drawing.rect("rpm", box.grow(0.2))
+    drawing.rect("psdm", box.grow(0.2))
+    drawing.rect("npc", box.grow(0.2))
+
+
+# MIM capacitor
+
+def mim(drawing, x, y, width, length, pitch=1.0):
+    """One cap_mim_m3_1 of capm width x length at (x, y). Returns (top met4, bottom met3)."""
+    capm = Box(x, y, x + width, y + length)
+    drawing.rect("capm", capm)
+    bottom = drawing.rect("met3", capm.grow(0.2))
+    top = drawing.rect("met4", capm.grow(-0.1))
+    inner = capm.grow(-0.2)
+    count_x = max(1, int(math.floor((inner.width - 0.2) / pitch + 1e-6)) + 1)
+    count_y = max(1, int(math.floor((inner.height - 0.2) / pitch + 1e-6)) + 1)
+    x0 = snap(inner.cx - ((count_x - 1) * pitch + 0.2) / 2)
+    y0 = snap(inner.cy - ((count_y - 1) * pitch + 0.2) / 2)
+    for i in range(count_x):
+        for j in range(count_y):
+            drawing.rect("via3", Box(x0 + i * pitch, y0 + j * pitch, x0 + i * pitch + 0.2, y0 + j * pitch + 0.2))
+    return top, bottom
