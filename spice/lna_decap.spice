@@ -259,7 +259,4 @@ XCD_109 damp109 gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XRD_110 vdd damp110 gnd sky130_fd_pr__res_high_po w=5.73 l=3.95   $ 297 ohm
 XCD_110 damp110 gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* estimated wire load
-CW1 vdd gnd 50f
-
 .ends lna_decap
