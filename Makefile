@@ -1,11 +1,14 @@
 # 2.4 GHz LNA: benches at the typical corner, tests and sign-off
 
 PYTHON ?= python3
+KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 BENCHES := sp noise p1db tran loop blocker
 
-.PHONY: all typical test signoff crossings mismatch clean $(BENCHES)
+LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
+
+.PHONY: all typical test gds pictures signoff crossings mismatch clean $(BENCHES)
 
 all: typical
 
@@ -20,29 +23,38 @@ build/setup.stamp: requirements.txt
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-$(BENCHES): build/setup.stamp
+$(BENCHES): build/setup.stamp gds
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
-test: build/setup.stamp
+# Drawn leaves, one GDS file each
+gds:
+	$(KLAYOUT_PYTHON) layout/build.py build/gds $(LEAVES)
+
+# Small pictures of the drawn leaves for the README
+pictures: gds
+	$(KLAYOUT_PYTHON) layout/snapshot.py build/gds doc/layout $(LEAVES)
+
+test: build/setup.stamp gds
 	$(PYTHON) -m pytest -q tests
 
 # The shortest bench of each block at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ss_cold_low,ff_hot_high,ff_cold_low,ss_hot_high,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot
-crossings: build/setup.stamp
+crossings: build/setup.stamp gds
 	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker --corner $(CROSSINGS) --samples 0 --out build/crossings -j 8
 	@cat build/crossings/spec/table.md
 
 # Supply power over 60 mismatch samples at tt (a design run, not in CI)
 # The statistics are printed even when a sample breaks its row, and then the run fails.
 MISMATCH_SAMPLES := 60
-mismatch: build/setup.stamp
+mismatch: build/setup.stamp gds
 	@status=0; $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples $(MISMATCH_SAMPLES) -j 4 || status=$$?; \
 	echo; $(PYTHON) -m measure.spread build/signoff/lna.sim.tran/spec/values.csv power_mismatch $(MISMATCH_SAMPLES) \
 	&& exit $$status
 
 # Every corner, mismatch and row, as CI runs it
-signoff:
+signoff: gds
 	$(SIGNOFF) run $(CONFIG)
+	for leaf in $(LEAVES); do $(SIGNOFF) run signoff/$$leaf.toml || exit 1; done
 
 clean:
 	rm -rf build

@@ -39,3 +39,10 @@ def test_primitives_match_schematic(drawn):
 def test_primitives_are_drc_clean(drawn):
     result = run("run", CONFIG, "--only", "drc")
     assert "PASS  drc" in result.stdout, result.stdout + result.stderr
+
+
+def test_leaf_corners_are_the_specification_corners():
+    import tomllib
+    locked = tomllib.loads((ROOT / "signoff/lna.limits.toml").read_text())["corner"]
+    leaf = tomllib.loads((ROOT / "signoff/common/leaf.toml").read_text())["corner"]
+    assert leaf == locked
