@@ -17,7 +17,7 @@ def snapshot(gds, png, width=800):
     view = lay.LayoutView()
     view.set_config("background-color", "#ffffff")
     view.set_config("grid-visible", "false")
-    view.load_layout(str(gds), True)
+    view.load_layout(str(gds), False)
     layout = view.cellview(0).layout()
     for index in layout.layer_indexes():
         info = layout.get_info(index)
