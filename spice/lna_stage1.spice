@@ -10,8 +10,6 @@ XM2 out vcas mid gnd sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85
 * DC block, 3.6 pF, 16 ohm at 2.44 GHz
 XCin_1 gate in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCin_2 gate in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-* Estimated bottom-plate load of Cin at 0.035 fF/um2. The bottom plates face Lg so that none of it lands on M1's gate.
-Cin_bottom in gnd 63f
 
 * gate feed, 22 kohm
 XRfeed vbias gate gnd sky130_fd_pr__res_high_po w=0.35 l=21
@@ -60,11 +58,4 @@ XCbyp_24 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCbyp_25 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCbyp_26 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCbyp_27 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
-
-* estimated wire loads
-Cw_in in gnd 10f
-Cw_gate gate gnd 20f
-Cw_src src gnd 15f
-Cw_mid mid gnd 10f
-Cw_out out gnd 20f
 .ends lna_stage1
