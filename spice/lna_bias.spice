@@ -55,13 +55,4 @@ XC2 vbias2 gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC3 vcas1 gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XC4 vcas2 gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* estimated wire loads
-CW1 vbias1 gnd 15f
-CW2 vbias2 gnd 15f
-CW3 vcas1 gnd 15f
-CW6 vcas2 gnd 15f
-CW7 cas1 gnd 5f
-CW5 cas gnd 5f
-CW4 iref gnd 20f
-
 .ends lna_bias
