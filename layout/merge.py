@@ -17,10 +17,20 @@ import sys
 MOS = re.compile(r"^(X\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(\S+)\s+(sky130_fd_pr__[np]fet_\w+)\s+(.*)$")
 PARAMETER = re.compile(r"(\w+)=(\S+)")
 AREAS = ("ad", "as", "pd", "ps")
+NUMBER = re.compile(r"^([-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?)(meg|[tgkmunpf])?$", re.I)
+SCALE = {None: 1.0, "t": 1e12, "g": 1e9, "meg": 1e6, "k": 1e3, "m": 1e-3, "u": 1e-6, "n": 1e-9, "p": 1e-12, "f": 1e-15}
 
 
 class NetlistError(ValueError):
     pass
+
+
+def number(text):
+    match = NUMBER.match(text)
+    if not match:
+        raise ValueError(f"not a number: {text}")
+    suffix = match.group(2).lower() if match.group(2) else None
+    return float(match.group(1)) * SCALE[suffix]
 
 
 def join_continuations(text):
@@ -45,7 +55,7 @@ def parse_mos(line):
     if leftover or "w" not in parameters or "l" not in parameters:
         raise NetlistError(f"unreadable device line: {line}")
     try:
-        values = {key: float(value) for key, value in parameters.items()}
+        values = {key: number(value) for key, value in parameters.items()}
     except ValueError as error:
         raise NetlistError(f"unreadable device line: {line}") from error
     values.setdefault("nf", 1.0)
