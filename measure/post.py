@@ -25,6 +25,16 @@ def sp_figures(folder):
     merged = {name: np.concatenate((wide[name], band[name])) for name in SP_VECTORS}
     figures.update(rf.stability_figures(merged["frequency"], merged["s_1_1"], merged["s_1_2"],
                                         merged["s_2_1"], merged["s_2_2"]))
+
+    # Centres are printed for the record and judged by no row, so a response without a
+    # peak (an attenuator, a dead stage) leaves them out with a note rather than failing.
+    frequency = wide["frequency"]
+    for name, vector, dip in (("s21_peak_ghz", "s_2_1", False), ("s11_dip_ghz", "s_1_1", True),
+                              ("s22_dip_ghz", "s_2_2", True)):
+        try:
+            figures[name] = rf.centre_frequency(frequency, rf.db20(wide[vector]), dip=dip) / 1e9
+        except MeasurementError as error:
+            print(f"note: {name} left out: {error}", file=sys.stderr)
     return figures
 
 

@@ -44,6 +44,25 @@ def band_figures(frequency, s11, s21, s12, low=2.40e9, high=2.48e9):
     }
 
 
+def centre_frequency(frequency, magnitude_db, low=1.0e9, high=5.0e9, dip=False):
+    """Frequency of the peak (or dip) of a response between low and high, from a
+    parabola through the three points around it on a log-frequency axis."""
+    require_span(frequency, low, high, "centre")
+    order = np.argsort(frequency)
+    frequency, magnitude_db = frequency[order], magnitude_db[order]
+    inside = np.flatnonzero((frequency >= low) & (frequency <= high))
+    values = -magnitude_db if dip else magnitude_db
+    best = inside[int(np.argmax(values[inside]))]
+    if best in (inside[0], inside[-1]):
+        raise MeasurementError(f"centre: the extreme sits at the edge of {low:.3g} to {high:.3g} Hz")
+    x = np.log(frequency[best - 1:best + 2])
+    y = values[best - 1:best + 2]
+    a, b, _ = np.polyfit(x - x[1], y, 2)
+    if a >= 0:
+        raise MeasurementError("centre: the response has no peak there")
+    return float(np.exp(x[1] - b / (2 * a)))
+
+
 def stability_figures(frequency, s11, s12, s21, s22, low=0.1e9, high=10e9):
     """Least K and greatest |Delta| from low to high."""
     require_span(frequency, low, high, "stability")

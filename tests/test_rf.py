@@ -157,3 +157,25 @@ def test_tian_loop_gain_from_ngspice(run_case):
     assert np.allclose(gain, expected, rtol=1e-4)
     # 5 at low frequency: a swapped sign or a single injection would miss it
     assert abs(gain[0]) == pytest.approx(4.77, abs=0.01)
+
+
+def resonance(frequency, centre, q=3.0):
+    return 1.0 / (1.0 + 1j * q * (frequency / centre - centre / frequency))
+
+
+@pytest.mark.parametrize("centre", [2.31e9, 2.44e9, 2.57e9])
+def test_centre_frequency_of_a_peak_and_a_dip(centre):
+    frequency = np.logspace(np.log10(0.1e9), np.log10(10e9), 201)
+    peak = rf.db20(resonance(frequency, centre))
+    assert rf.centre_frequency(frequency, peak) == pytest.approx(centre, rel=0.004)
+    dip = rf.db20(1.0 - 0.95 * resonance(frequency, centre, q=6.0))
+    assert rf.centre_frequency(frequency, dip, dip=True) == pytest.approx(centre, rel=0.004)
+    assert rf.centre_frequency(frequency[::-1], peak[::-1]) == pytest.approx(centre, rel=0.004)
+
+
+def test_centre_frequency_refuses_an_edge_or_a_short_sweep():
+    frequency = np.logspace(np.log10(0.1e9), np.log10(10e9), 201)
+    with pytest.raises(MeasurementError):
+        rf.centre_frequency(frequency, rf.db20(resonance(frequency, 0.5e9)))
+    with pytest.raises(MeasurementError):
+        rf.centre_frequency(frequency[frequency < 3e9], rf.db20(resonance(frequency[frequency < 3e9], 2.44e9)))
