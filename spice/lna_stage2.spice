@@ -96,14 +96,4 @@ XCbyp_25 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCbyp_26 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 XCbyp_27 vdd gnd sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
-* estimated MIM bottom-plate loads (0.035 fF/um^2)
-Cbottom_cc in gnd 17f
-Cbottom_c1 out gnd 14f
-
-* estimated wire loads
-Cwire_gate gate gnd 10f
-Cwire_x x gnd 5f
-Cwire_tank tank gnd 20f
-Cwire_out out gnd 20f
-
 .ends lna_stage2
