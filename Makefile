@@ -8,7 +8,7 @@ BENCHES := sp noise p1db tran loop blocker
 
 LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
 
-.PHONY: all typical test gds pictures signoff crossings mismatch clean $(BENCHES)
+.PHONY: all typical test gds extract fingers pictures signoff crossings mismatch clean $(BENCHES)
 
 all: typical
 
@@ -23,36 +23,49 @@ build/setup.stamp: requirements.txt
 	PIP_ROOT_USER_ACTION=ignore $(PYTHON) -m pip install --quiet --disable-pip-version-check -r requirements.txt
 	@mkdir -p build && touch $@
 
-$(BENCHES): build/setup.stamp gds
+$(BENCHES): build/setup.stamp extract
 	$(SIGNOFF) sim $(CONFIG) $@ --corner tt --samples 0
 
 # Drawn leaves, one GDS file each
 gds:
 	$(KLAYOUT_PYTHON) layout/build.py build/gds $(LEAVES)
 
+# Magic's extraction of each leaf, finger by finger, and the same with the parallel
+# fingers merged, which the benches of $(CONFIG) simulate
+extract: gds
+	for leaf in $(LEAVES); do \
+	  $(SIGNOFF) extract signoff/$$leaf.toml $$leaf --to build/extracted && \
+	  $(PYTHON) layout/merge.py build/extracted/$$leaf.spice build/merged/$$leaf.spice || exit 1; \
+	done
+
+# The transient benches at tt on Magic's finger-by-finger netlists, for comparison (outside CI)
+fingers: build/setup.stamp extract
+	$(SIGNOFF) sim $(CONFIG) tran p1db --corner tt --samples 0 -j 2 -D netlists=build/extracted --out build/fingers
+	@cat build/fingers/spec/table.md
+
 # Small pictures of the drawn leaves for the README
 pictures: gds
 	$(KLAYOUT_PYTHON) layout/snapshot.py build/gds doc/layout $(LEAVES)
 
-test: build/setup.stamp gds
+test: build/setup.stamp extract
 	$(PYTHON) -m pytest -q tests
 
 # The shortest bench of each block at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ss_cold_low,ff_hot_high,ff_cold_low,ss_hot_high,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot
-crossings: build/setup.stamp gds
+crossings: build/setup.stamp extract
 	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker --corner $(CROSSINGS) --samples 0 --out build/crossings -j 8
 	@cat build/crossings/spec/table.md
 
 # Supply power over 60 mismatch samples at tt (a design run, not in CI)
 # The statistics are printed even when a sample breaks its row, and then the run fails.
 MISMATCH_SAMPLES := 60
-mismatch: build/setup.stamp gds
+mismatch: build/setup.stamp extract
 	@status=0; $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples $(MISMATCH_SAMPLES) -j 4 || status=$$?; \
 	echo; $(PYTHON) -m measure.spread build/signoff/lna.sim.tran/spec/values.csv power_mismatch $(MISMATCH_SAMPLES) \
 	&& exit $$status
 
 # Every corner, mismatch and row, as CI runs it
-signoff: gds
+signoff: extract
 	$(SIGNOFF) run $(CONFIG)
 	for leaf in $(LEAVES); do $(SIGNOFF) run signoff/$$leaf.toml || exit 1; done
 
