@@ -1,10 +1,12 @@
-"""Merge the parallel fingers of an extracted leaf into multi-finger devices.
+"""Merge the parallel fingers of an extracted leaf into one instance with m.
 
 Magic writes every finger as its own MOSFET, so a drawn stage simulates with some 170
-devices instead of three. Fingers with the same model, length, finger width and nets
-(source and drain either way round) become one device with the summed width and
-junction areas and nf set to the finger count, which is how the schematic writes
-them. Every other line, the parasitic capacitors among them, passes through unchanged.
+devices instead of three. Fingers with the same model, width, length and nets (source
+and drain either way round) become one finger instance with m and mult set to their
+count and the junction areas shared out evenly. The kit bins and shifts a device by
+its own width, and takes its mismatch as 1/sqrt(w * mult), so the instance simulates
+as the separate fingers do, where a w=320 nf=64 device would fall into another bin.
+Every other line, the parasitic capacitors among them, passes through unchanged.
 
     merge.py EXTRACTED.spice MERGED.spice
 """
@@ -67,29 +69,32 @@ def parse_mos(line):
 
 def group_key(device):
     values = device["values"]
-    finger = round(values["w"] / values["nf"], 4)
     ends = tuple(sorted((device["drain"], device["source"])))
-    return (device["model"], device["gate"], device["bulk"], ends, round(values["l"], 4), finger)
+    return (device["model"], device["gate"], device["bulk"], ends,
+            round(values["l"], 4), round(values["w"], 4), values["nf"])
 
 
 def merge_group(devices):
     first = devices[0]
-    total = dict.fromkeys(("w", "nf") + AREAS, 0.0)
+    count = len(devices)
+    total = dict.fromkeys(AREAS, 0.0)
     for device in devices:
         values = device["values"]
+        if "m" in values or "mult" in values:
+            raise NetlistError(f"{device['name']} already carries a multiplier")
         same_way = device["drain"] == first["drain"]
-        total["w"] += values["w"]
-        total["nf"] += values["nf"]
         total["ad"] += values["ad"] if same_way else values["as"]
         total["as"] += values["as"] if same_way else values["ad"]
         total["pd"] += values["pd"] if same_way else values["ps"]
         total["ps"] += values["ps"] if same_way else values["pd"]
-    extra = {key: value for key, value in first["values"].items() if key not in total and key != "l"}
+    shared = ("w", "l", "nf") + AREAS
+    extra = {key: value for key, value in first["values"].items() if key not in shared}
     if any(device["values"].get(key) != value for device in devices for key, value in extra.items()):
         raise NetlistError(f"fingers of {first['name']} differ in {sorted(extra)}")
-    fields = [f"{key}={total[key]:.6g}" for key in ("ad", "pd", "as", "ps")]
-    fields += [f"w={total['w']:.6g}", f"l={first['values']['l']:.6g}", f"nf={int(round(total['nf']))}"]
+    fields = [f"{key}={total[key] / count:.6g}" for key in ("ad", "pd", "as", "ps")]
+    fields += [f"w={first['values']['w']:.6g}", f"l={first['values']['l']:.6g}", f"nf={int(first['values']['nf'])}"]
     fields += [f"{key}={value:.6g}" for key, value in sorted(extra.items())]
+    fields += [f"m={count}", f"mult={count}"]
     nets = " ".join((first["drain"], first["gate"], first["source"], first["bulk"]))
     return f"{first['name']} {nets} {first['model']} {' '.join(fields)}"
 

@@ -25,12 +25,12 @@ def test_parallel_fingers_become_one_device():
     assert (fingers, count) == (7, 4)
     nets, values = merged["X0"]
     assert nets == ["d", "g", "s", "gnd", "sky130_fd_pr__nfet_01v8"]
-    assert float(values["w"]) == pytest.approx(8.0)
-    assert values["nf"] == "4"
-    # the drain side sums 0.29 + 0.29 + 0.29 + 0.29, the source side 0.5 + 0.5
-    assert float(values["ad"]) == pytest.approx(1.16)
-    assert float(values["as"]) == pytest.approx(1.0)
-    assert float(values["ps"]) == pytest.approx(6.0)
+    assert float(values["w"]) == pytest.approx(2.0)
+    assert (values["m"], values["mult"], values["nf"]) == ("4", "4", "1")
+    # the drain side sums 0.29 + 0.29 + 0.29 + 0.29, the source side 0.5 + 0.5, shared by four
+    assert float(values["ad"]) == pytest.approx(0.29)
+    assert float(values["as"]) == pytest.approx(0.25)
+    assert float(values["ps"]) == pytest.approx(1.5)
 
 
 def test_unlike_fingers_stay_apart():
@@ -45,6 +45,12 @@ def test_unlike_fingers_stay_apart():
 def test_garbled_device_fails():
     with pytest.raises(merge.NetlistError):
         merge.merge((CASES / "merge_garbled.spice").read_text())
+
+
+def test_a_multiplied_finger_fails():
+    text = (CASES / "merge_fingers.spice").read_text().replace("w=2 l=0.3", "w=2 l=0.3 m=2")
+    with pytest.raises(merge.NetlistError):
+        merge.merge(text)
 
 
 def test_netlist_without_subcircuit_fails():
