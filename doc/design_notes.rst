@@ -4,7 +4,9 @@ Design notes
 Each entry is a failure met while building the amplifier, with its cause and the
 fix. Figures named here come from the block harnesses or from ``signoff sim`` at
 the corner given, on the schematic. The entries from "Devices overstressed by a
-0 dBm blocker" on belong to the circuit changes made before layout.
+0 dBm blocker" on belong to the circuit changes made before layout, and those from
+"What extraction moved" on to the drawn leaves, with figures from the extracted
+netlists.
 
 Noise figure read 0.4 dB low
 ----------------------------
@@ -458,4 +460,174 @@ the slope is 3.1 to 3.4 dB per dB and IIP3 reads -10.0 dBm at ss_cold and -10.9 
 ff_cold. At -40 dBm the IM3 products at tt sink to about -80 dBm, where the
 simulator's accuracy sets the slope. The two-tone bench of the third release must pick
 its level from that window.
+
+What extraction moved
+---------------------
+
+The leaves were drawn with the circuit unchanged. Their extraction adds the wiring
+and the fringe of every MIM in place of the estimated loads, which the leaves'
+schematics no longer carry because LVS refuses ideal capacitors. At tt the figures
+move as follows (schematic: whole run of the previous release; extracted: whole run
+of ``signoff/lna.toml`` at this release).
+
+.. list-table::
+   :header-rows: 1
+
+   * - Figure at tt
+     - Schematic
+     - Extracted
+   * - S21 at 2.44 GHz
+     - 15.26 dB
+     - 15.15 dB
+   * - S21 peak
+     - 2.428 GHz
+     - 2.361 GHz
+   * - S11 dip
+     - 2.442 GHz
+     - 2.422 GHz
+   * - S22 dip
+     - 2.454 GHz
+     - 2.371 GHz
+   * - Noise figure at 2.44 GHz
+     - 2.60 dB
+     - 2.61 dB
+   * - Least K, 0.1 to 10 GHz
+     - 383
+     - 193
+
+d1 carries about 150 fF of wiring against the 20 fF estimate, most of it from finger
+to finger (66 fF from mid to out in the M1/M2 array and 53 fF from out to the clamp).
+The tank carries 129 fF against 20 fF (39 fF to clamp, 37 fF to out, 37 fF to x), and
+out carries 111 fF. Magic also adds about 0.09 fF/um2 from each MIM's met4 top plate to
+its met3 bottom plate on top of the kit's MIM model, which counts the capm area only.
+That puts about 4.5 % more capacitance on every unit (164 fF on Cin). The two plates
+sit on either side of capm, which is tied to met4, so this part is probably an
+overestimate in the extraction, and it is left in.
+
+The stage-2 tank sets the S21 peak. A sweep of L2 on the extracted amplifier at the
+five corners (``signoff sim`` with L2 as a parameter, not kept) gave the least S21 in
+band as follows.
+
+.. list-table::
+   :header-rows: 1
+
+   * - L2
+     - tt peak
+     - Least S21, five corners
+   * - 4.2 nH
+     - 2.412 GHz
+     - 12.30 dB (ff_hot)
+   * - 4.3 nH
+     - 2.386 GHz
+     - 12.62 dB (ff_hot)
+   * - 4.4 nH
+     - 2.361 GHz
+     - 12.84 dB (ff_hot)
+   * - 4.5 nH
+     - 2.336 GHz
+     - 12.83 dB (ff_hot)
+
+Centring tt at 2.44 GHz needs about 4.1 nH and costs the worst corner 1 dB, because
+the hot corners sit high and the cold ones low. L2 stays at 4.4 nH, with the tt
+ripple at 0.61 dB against the 1 dB stretch row, and L1 stays at 10 nH (9.5 against 10 nH
+moved the least S21 by 0.04 dB in an earlier sweep on the first merged netlists).
+
+Finger-by-finger netlists too slow for CI
+-----------------------------------------
+
+Magic writes every finger as a device, about 500 MOSFETs for the amplifier. At tt
+tran took 9.2 min and p1db 3.0 min (``make fingers``, on a shared machine), against
+23 s and 7.7 s on the schematic. With fifteen tran runs and five blocker runs, CI
+would pass 30 minutes. ``layout/merge.py`` now merges the parallel fingers of each
+device into one instance, and ``signoff/lna.toml`` simulates that netlist
+(``extracted`` on each cell), which signoff compares with the schematic and with
+Magic's capacitance. tran takes 54 s and p1db 15 s.
+
+The first merge wrote each device back in the schematic's form (w=320 nf=64 for M1).
+It read the amplifier 0.44 dB low in gain at tt (p1db small-signal gain 14.60
+against 15.05 dB finger by finger). The kit's model takes its bin and its width terms
+from w, so at one gate bias the two forms differ by 21 % in current (4.43 against
+3.66 mA for M1 at 0.76 V). The merge now keeps the finger width and sets m and mult to
+the finger count, as the kit's own multiplier expects. That form reproduces the
+separate fingers (15.044 against 15.047 dB, ICP1 -18.988 against -18.99 dBm), and
+its mismatch falls as 1/sqrt(w * mult), as the average of separate fingers does.
+
+Note that the schematic's figures come from the w and nf form, so they carry the
+21 % of the wide bin. The bias replicas are written the same way, so the currents
+still track, and the extracted figures are the ones signed off.
+
+Latch-up distance in the bias and stage 2
+-----------------------------------------
+
+Magic's full rules want a tap within 15 um of every diffusion (LU.2, LU.3). The middle
+rows of the pfet mirror were up to 19 um from their n-tap ring, and M4 was 20 um from
+stage 2's substrate ring. An n-tap strip on vdd now crosses the mirror's well between
+its second and third rows, a p-tap strip on gnd runs between the reference pair and
+the short row of the bias, and one runs above M4 up to stage 2's ground plate. Each
+leaf still has one ground.
+
+K below 1 near 10 GHz from M4's columns
+---------------------------------------
+
+With the first cut of stage 2 extracted, K fell to -37.5 at tt and -281 at ss_cold
+near 10 GHz. Full-height met1 on each of M4's 81 columns put 81 fF from its drain to
+its source, which closed a loop around the cascode at high frequency. Each column's
+met1 and contacts now stop at their own bus (li carries the rest, under 40 uA over at
+most 2.6 um), which leaves 37 fF, and K stays above 150 at every corner with stage 2
+alone extracted.
+
+Rules met while drawing
+-----------------------
+
+- A lone 0.35 or 0.69 um resistor got rpm narrower than 1.27 um (rpm.1a). Its marks
+  are widened to that width.
+- On a 4 um gate the bar metal starts about 0.3 um in from the bar's end, so a
+  straight tie from a dummy's bar to its column missed it by 0.03 um (met1 spacing).
+  The bias ties along the bar.
+- The side via stacks of stage 2's ring met the top one at a corner and left a met2
+  notch. They stop 0.5 um short.
+
+S11 at -11 dB on the schematic without the estimates
+----------------------------------------------------
+
+Once the estimated loads left stage 1's schematic, S11 on the schematic read -11.0 dB
+at tt and -10.6 dB at ff_hot, mostly from the missing 63 fF of Cin's bottom plate. A
+leaf's layout key in ``signoff/lna.toml`` must therefore land with its drawing, so
+that the benches never run a leaf with neither its estimates nor its extraction.
+
+Crossings on the extracted leaves
+---------------------------------
+
+``make crossings`` was run again with all four leaves extracted. Every binding row
+held at the eight crossings. The worst figure of each row over them is below.
+
+.. list-table::
+   :header-rows: 1
+
+   * - Row
+     - Worst at the crossings
+     - Where
+   * - S21, least in band
+     - 12.31 dB
+     - ff_hot_high (ff, 1.62 V, 85 C, high passives)
+   * - Noise figure
+     - 3.27 dB
+     - tt_low_hot
+   * - S11, greatest in band
+     - -19.2 dB
+     - ff_hot_high
+   * - ICP1
+     - -20.63 dBm
+     - ff_cold_low (ff, 1.98 V, -20 C, low passives)
+   * - Least K
+     - 108
+     - ff_cold_low
+   * - Device stress under the burst
+     - 1.911 V
+     - ff_cold_low
+   * - Gain change after the burst
+     - 0.0024 dB
+     - ff_hot_high
+
+The S21 ripple, a stretch row of the typical corner, reads 1.13 dB at ss_hot_high.
 

@@ -173,8 +173,16 @@ by reading the plan and the specification.
      - serious
      - Extracted leaves may carry every finger as its own device and make the
        transient benches many times slower.
-     - One extracted tran and p1db run is timed before the leaves go into CI.
-     - Comes with the layout (second release, part two).
+     - One extracted tran and p1db run was timed at tt before the leaves went
+       into CI. On Magic's netlists, finger by finger, tran took 9.2 min and
+       p1db 3.0 min (23 s and 7.7 s on the schematic), which would have taken
+       CI past 30 minutes. The benches now simulate the same extraction with
+       each device's parallel fingers merged into one instance with m and mult
+       (L1 below), in 54 s and 15 s.
+     - ``make fingers`` against the whole run (p1db gain 15.047 against
+       15.044 dB, tran gain 14.983 against 14.981 dB at tt);
+       ``tests/test_merge.py``; the whole run of ``signoff/lna.toml`` takes
+       3 min 43 s on 8 cores.
    * - R12
      - moderate
      - The model's IIP3 depends on where its cubic fit stops, and a cascade of
@@ -192,4 +200,21 @@ by reading the plan and the specification.
        most 1.98 V and the tone's gain 2 us after the burst within 0.5 dB.
      - Rows blocker_stress and blocker_recovery at every corner (recovery at
        most 0.0004 dB).
-
+   * - L1
+     - serious
+     - Found while drawing. The schematic writes M1 as w=320 nf=64, whose bin and
+       width terms the kit's model takes from the whole 320 um, while the
+       drawn fingers are 5 um each. At
+       the same gate bias the two forms differ by 21 % in current (4.43 against
+       3.66 mA), so a netlist merged back into the schematic's form read the
+       extracted amplifier 0.44 dB low in gain at tt.
+     - Fingers are merged at their own width, with m and mult set to their
+       count, so the kit bins, shifts and spreads them as separate fingers.
+     - ``tests/test_merge.py``; ``make fingers`` (see R11).
+   * - L2
+     - serious
+     - Found while drawing. Full-height met1 on M4's columns put 81 fF from
+       drain to source, and K fell to -37.5 at tt and -281 at ss_cold near
+       10 GHz with stage 2 extracted.
+     - Each M4 column's met1 stops at its own bus, which leaves 37 fF.
+     - Row k at every corner on the extracted leaves, least 88 (ff_cold).

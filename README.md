@@ -33,54 +33,98 @@ of them present.
 
 ## Results
 
-All figures are from one whole run of `signoff run signoff/lna.toml` on the
-schematic (no layout is extracted yet), with every parasitic model present. The tt
-column is the typical corner and the worst column is the worst of the five corners
-of the specification. The blocker, loop and supply rows are the project's own.
+The extracted columns come from one whole run of `signoff run signoff/lna.toml` at
+this release, with all four leaves drawn and extracted and every parasitic model
+present. The schematic column is the whole run of the previous release, on the
+schematic with estimated wire loads. The worst column is the worst of the five
+corners of the specification. The blocker, loop and supply rows are the project's
+own.
 
-| Figure | tt | Worst corner | Limit |
-| --- | --- | --- | --- |
-| S21, least across 2.40 to 2.48 GHz | 15.2 dB | 12.1 dB (ff_hot) | at least 11 dB |
-| Noise figure at 2.44 GHz, 290 K source | 2.60 dB | 3.44 dB (ff_hot) | at most 4.2 dB (3.3 dB stretch, typical) |
-| S11, greatest in band | -22.0 dB | -18.3 dB (ff_hot) | at most -9 dB |
-| Input 1 dB compression at 2.44 GHz | -19.2 dBm | -21.0 dBm (ff_cold) | at least -22 dBm |
-| Rollett K, least from 0.1 to 10 GHz | 383 | 109 (ff_hot) | above 1 |
-| abs(Delta), greatest from 0.1 to 10 GHz | 0.9959 | 0.9962 (ff_cold) | below 1 |
-| S21 ripple in band | 0.12 dB | | under 1 dB (stretch, typical) |
-| Supply power, idle | 10.88 mW | 11.18 mW (worst of 10 mismatch samples) | at most 12 mW, typical |
-| Transient gain, -40 dBm tone | 15.2 dB | 12.5 dB (ff_hot) | at least 11 dB |
-| Output peak to peak after power-up | 5e-10 mV | 4e-9 mV (ss_cold) | at most 1 mV |
-| Device stress under a 0 dBm burst | 1.79 V | 1.92 V (ff_cold) | at most 1.98 V |
-| Gain change 2 us after the burst | 0.0001 dB | 0.0004 dB (ff_hot) | at most 0.5 dB |
-| Stage-2 loop gain through the supply, in band | 0.010 | 0.012 (ss_hot) | below 0.1 |
-| vdd_core to gnd impedance, in band | 0.21 ohm | 0.28 ohm (ss_hot) | at most 0.3 ohm |
-| S12, greatest in band | -79.9 dB | | |
+| Figure | Schematic, tt | Extracted, tt | Extracted, worst corner | Limit |
+| --- | --- | --- | --- | --- |
+| S21, least across 2.40 to 2.48 GHz | 15.2 dB | 14.8 dB | 12.8 dB (ff_hot) | at least 11 dB |
+| Noise figure at 2.44 GHz, 290 K source | 2.60 dB | 2.61 dB | 3.48 dB (ss_hot) | at most 4.2 dB (3.3 dB stretch, typical) |
+| S11, greatest in band | -22.0 dB | -24.2 dB | -21.8 dB (ff_hot) | at most -9 dB |
+| Input 1 dB compression at 2.44 GHz | -19.2 dBm | -19.0 dBm | -20.5 dBm (ff_cold) | at least -22 dBm |
+| Rollett K, least from 0.1 to 10 GHz | 383 | 193 | 88 (ff_cold) | above 1 |
+| abs(Delta), greatest from 0.1 to 10 GHz | 0.9959 | 0.9959 | 0.9962 (ff_cold) | below 1 |
+| S21 ripple in band | 0.12 dB | 0.61 dB | | under 1 dB (stretch, typical) |
+| Supply power, idle | 10.88 mW | 10.88 mW | 11.36 mW (worst of 10 mismatch samples) | at most 12 mW, typical |
+| Transient gain, -40 dBm tone | 15.2 dB | 15.0 dB | 12.9 dB (ff_hot) | at least 11 dB |
+| Output peak to peak after power-up | 5e-10 mV | 4e-10 mV | 6e-9 mV (ss_cold) | at most 1 mV |
+| Device stress under a 0 dBm burst | 1.79 V | 1.72 V | 1.88 V (ff_cold) | at most 1.98 V |
+| Gain change 2 us after the burst | 0.0001 dB | 0.0001 dB | 0.0006 dB (ff_hot) | at most 0.5 dB |
+| Stage-2 loop gain through the supply, in band | 0.010 | 0.009 | 0.011 (ss_hot) | below 0.1 |
+| vdd_core to gnd impedance, in band | 0.21 ohm | 0.19 ohm | 0.25 ohm (ss_hot) | at most 0.3 ohm |
+| S12, greatest in band | -79.9 dB | -75.4 dB | -73.6 dB (ff_hot) | |
 
 IIP3 and the model's gain error have no figure yet, because the Python model comes
 in the third release.
 
-Over 60 mismatch samples at tt (`make mismatch`, schematic) the supply power has a
-mean of 10.89 mW, a sigma of 0.229 mW and a greatest of 11.52 mW, so mean + 3 sigma
-is 11.58 mW. The same rows also hold at eight crossings of the specification's
-ranges that the signed-off corners leave out (`make crossings`, schematic), with the
-least margin on the device stress (1.94 V at ss, 85 C, 1.98 V with high passives).
-The table is in `doc/design_notes.rst`.
+Extraction moved the tt centre of S21 from 2.43 to 2.36 GHz, mostly through the
+finger and clamp capacitance on d1 and the tank. L2 = 4.4 nH still gives the best
+worst corner, so the coils were not retuned (the sweep is in `doc/design_notes.rst`).
+
+Over 60 mismatch samples at tt (`make mismatch`, schematic of the previous release)
+the supply power has a mean of 10.89 mW, a sigma of 0.229 mW and a greatest of
+11.52 mW, so mean + 3 sigma is 11.58 mW. The binding rows also hold at eight
+crossings of the specification's ranges that the signed-off corners leave out (`make
+crossings`, extracted leaves), with the least margins on S21 (12.3 dB at ff, 85 C,
+1.62 V with high passives) and on the device stress (1.91 V at ff, -20 C, 1.98 V with
+low passives). The tables are in `doc/design_notes.rst`.
+
+## Layout
+
+The four leaves are drawn by `layout/`, one klayout.db script a leaf on shared device
+primitives, into `build/gds/` (`make gds`). Each has its own configuration in
+`signoff/` of kind analog: DRC in the KLayout deck and in Magic, LVS in netgen,
+capacitance extraction and one row on the leaf alone, at the five corners. Every
+configuration ends in SIGNOFF PASS. The coils stay off the core.
+
+| Leaf | Size | Area | Own row, worst corner |
+| --- | --- | --- | --- |
+| lna_stage1 | 259 x 140 um | 36,290 um2 | M1 current at a fixed gate bias, 1.15 mA (ss_cold), 1 to 8 mA |
+| lna_stage2 | 219 x 154 um | 33,613 um2 | gain from in to the tap, -6.37 dB (ss_cold), at least -7.5 dB |
+| lna_bias | 185 x 45 um | 8,263 um2 | supply current with 100 uA in, 0.350 mA (ss_cold), 0.32 to 0.42 mA |
+| lna_decap | 724 x 249 um | 180,344 um2 | impedance in band, 1.12 ohm (ff_hot), at most 1.3 ohm |
+
+The areas are the `CELL.area_um2` figures of each leaf's whole run. The benches of
+`signoff/lna.toml` simulate Magic's extraction with the parallel fingers of each
+device merged into one instance with `m` (`make extract`, `layout/merge.py`), which
+runs as the separate fingers do and about ten times faster.
+
+The pictures in `doc/layout/` are written by `make pictures` (`layout/snapshot.py`).
+
+| lna_stage1 | lna_stage2 |
+| --- | --- |
+| ![lna_stage1](doc/layout/lna_stage1.png) | ![lna_stage2](doc/layout/lna_stage2.png) |
+
+| lna_bias |
+| --- |
+| ![lna_bias](doc/layout/lna_bias.png) |
+
+| lna_decap |
+| --- |
+| ![lna_decap](doc/layout/lna_decap.png) |
 
 ## Getting started
 
-The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 and
+The project needs ngspice 45, the sky130A PDK under `$PDK_ROOT`, Python 3 with
+KLayout's `klayout` module (`$PYTHON_EXE` where it is set), Magic, netgen and
 `signoff`, the sign-off command installed on the design machines. Only a run whose
 last line reads SIGNOFF PASS is signed off. A run that ends in SIGNOFF OPEN has every
 failing item listed in `signoff/pending`.
 
 ```
-make          # every bench at tt on the schematic, then the table of rows
-make test     # tests of the measurement code
+make          # every bench at tt on the extracted leaves, then the table of rows
+make test     # tests of the measurement code and the layout primitives
 ```
 
-Both install the Python packages they need (`requirements.txt`). `make signoff`
-runs the whole sign-off as CI does, at every corner and mismatch sample. Two longer
-runs stay outside CI: `make mismatch` (supply power over 60 mismatch samples at tt,
+Both draw and extract the leaves first and install the Python packages they need
+(`requirements.txt`). `make signoff` runs the whole sign-off as CI does, at every
+corner and mismatch sample, on `signoff/lna.toml` and then on each leaf. Three longer
+runs stay outside CI: `make fingers` (tran and p1db at tt on Magic's netlists, finger
+by finger), `make mismatch` (supply power over 60 mismatch samples at tt,
 with mean and sigma) and `make crossings` (sp, noise, p1db and blocker at the eight
 crossings in `crossings/lna_crossings.toml`).
 
@@ -99,10 +143,11 @@ crossings in `crossings/lna_crossings.toml`).
 
 | Path | Contents |
 | --- | --- |
+| `layout/` | the device primitives, one drawing script a leaf, finger merging of the extraction and the pictures |
 | `spice/` | one block a file: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_decap`, `lna_match`, `coil`, `parasitics`, and the top `lna` |
-| `benches/` | ngspice decks: `sp`, `noise`, `p1db`, `tran`, `blocker`, and `loop` (loop gain and supply impedance) |
+| `benches/` | ngspice decks: `sp`, `noise`, `p1db`, `tran`, `blocker`, `loop` (loop gain and supply impedance), and one `leaf_*` deck for each leaf's own row |
 | `measure/` | the figures that the benches print (K and Delta, noise figure, compression, tone gain, device stress, loop gain, supply impedance) and the mismatch spread |
-| `tests/` | tests of the measurement code, with their decks and files in `tests/cases/` and the planted faults in `tests/faults/` |
-| `signoff/` | the sign-off configuration, the locked limits and the pending list |
+| `tests/` | tests of the measurement code, the finger merging and the layout primitives, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `signoff/` | the sign-off configurations (the amplifier and each leaf, with the leaves' shared corners in `signoff/common/`), the locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossing corners, for `make crossings` |
-| `doc/` | the design review table and the design notes |
+| `doc/` | the design review table, the design notes and the layout pictures |
