@@ -88,7 +88,15 @@ configuration ends in SIGNOFF PASS. The coils stay off the core.
 | lna_bias | 185 x 45 um | 8,263 um2 | supply current with 100 uA in, 0.350 mA (ss_cold), 0.32 to 0.42 mA |
 | lna_decap | 724 x 249 um | 180,344 um2 | impedance in band, 1.12 ohm (ff_hot), at most 1.3 ohm |
 
-The areas are the `CELL.area_um2` figures of each leaf's whole run. The benches of
+M1 and M2 are one array of 130 fingers (M1 M2 M2 M1 repeated, each mid diffusion
+shared) with a shorted dummy at each end, and Rs2's 24 units are one array with a
+shorted dummy unit at each end. In the bias, XMREF and XMCP form one common-centroid
+4 um array (REF REF CP CP REF REF), XMCB sits between the two XMC0 units, and the
+pfet mirror is interdigitated over six rows in its own n-well. XMR1 (0.15 um) and
+XMCP (4 um) differ in length, so they can't share an array and sit side by side.
+Each clamp sits in an isolated p-well over deep n-well, and each leaf has one ground
+with its substrate ring. The areas are the `CELL.area_um2` figures of each leaf's
+whole run. The benches of
 `signoff/lna.toml` simulate Magic's extraction with the parallel fingers of each
 device merged into one instance with `m` (`make extract`, `layout/merge.py`), which
 runs as the separate fingers do and about ten times faster.
