@@ -631,3 +631,11 @@ held at the eight crossings. The worst figure of each row over them is below.
 
 The S21 ripple, a stretch row of the typical corner, reads 1.13 dB at ss_hot_high.
 
+Power spread on the extracted leaves
+------------------------------------
+
+``make mismatch`` on the extracted leaves (60 samples at tt, fingers merged with m
+and mult) gives a mean of 10.89 mW, a sigma of 0.257 mW, mean + 3 sigma of 11.66 mW
+and a greatest of 11.42 mW (sample 33), against 0.229 mW and 11.58 mW on the
+schematic. The worst of the ten locked samples in the whole run is 11.36 mW.
+

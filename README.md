@@ -65,9 +65,9 @@ Extraction moved the tt centre of S21 from 2.43 to 2.36 GHz, mostly through the
 finger and clamp capacitance on d1 and the tank. L2 = 4.4 nH still gives the best
 worst corner, so the coils were not retuned (the sweep is in `doc/design_notes.rst`).
 
-Over 60 mismatch samples at tt (`make mismatch`, schematic of the previous release)
-the supply power has a mean of 10.89 mW, a sigma of 0.229 mW and a greatest of
-11.52 mW, so mean + 3 sigma is 11.58 mW. The binding rows also hold at eight
+Over 60 mismatch samples at tt (`make mismatch`, extracted leaves) the supply power
+has a mean of 10.89 mW, a sigma of 0.257 mW and a greatest of 11.42 mW, so mean +
+3 sigma is 11.66 mW (11.58 mW on the schematic of the previous release). The binding rows also hold at eight
 crossings of the specification's ranges that the signed-off corners leave out (`make
 crossings`, extracted leaves), with the least margins on S21 (12.3 dB at ff, 85 C,
 1.62 V with high passives) and on the device stress (1.91 V at ff, -20 C, 1.98 V with
