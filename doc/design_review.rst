@@ -122,7 +122,8 @@ by reading the plan and the specification.
      - The reference enters a long diode, a 4 um pfet mirror feeds a doubled
        M1 replica at 200 uA, and stage 2 no longer hangs on the M1 replica.
      - ``make mismatch``: mean + 3 sigma 11.58 mW, greatest 11.52 mW (60
-       samples at tt, schematic); row power_mismatch.
+       samples at tt, schematic), and 11.66 mW, greatest 11.42 mW, on the
+       extracted leaves; row power_mismatch.
    * - B3
      - moderate
      - The stage-2 loop through the supply was checked by hand only, so CI
