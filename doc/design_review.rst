@@ -183,7 +183,7 @@ by reading the plan and the specification.
      - ``make fingers`` against the whole run (p1db gain 15.047 against
        15.044 dB, tran gain 14.983 against 14.981 dB at tt);
        ``tests/test_merge.py``; the whole run of ``signoff/lna.toml`` takes
-       3 min 43 s on 8 cores.
+       3 min 43 s on 8 cores and the whole of CI 5 min 6 s on a clean clone.
    * - R12
      - moderate
      - The model's IIP3 depends on where its cubic fit stops, and a cascade of
