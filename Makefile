@@ -12,7 +12,7 @@ LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
 
 all: typical
 
-# Every bench at tt, schematic, no mismatch samples, then the rows in one table
+# Every bench at tt on the extracted leaves, no mismatch samples, then the rows in one table
 typical: $(BENCHES)
 	@echo
 	@head -n 2 build/signoff/lna.sim.sp/spec/table.md
@@ -47,7 +47,7 @@ fingers: build/setup.stamp extract
 pictures: gds
 	$(KLAYOUT_PYTHON) layout/snapshot.py build/gds doc/layout $(LEAVES)
 
-test: build/setup.stamp extract
+test: build/setup.stamp
 	$(PYTHON) -m pytest -q tests
 
 # The shortest bench of each block at the crossings of the specification's ranges (outside CI)

@@ -162,8 +162,8 @@ def mos_row(drawing, x, y, width, length, gates, columns, kind="n", lvt=False,
     gates holds each finger's net and columns each source/drain's (one more). The
     fingers of one gate name are strapped by one bar above the row, or below it where
     the name is listed in buses["below"]. A name such as "s#left" gives net s a bar of
-    its own. buses maps each column net to the order of its met2 bus over the
-    diffusion, bottom up; a column net with no bus gets none.
+    its own. buses["order"] lists the column nets that get a met2 bus over the
+    diffusion, bottom up, each joined by via1 to its own columns.
     """
     if len(columns) != len(gates) + 1:
         raise ValueError("a row needs one more column than gates")
@@ -275,7 +275,8 @@ def nwell_around(drawing, inner, margin=0.5):
 
 def isolated_pwell(drawing, inner, margin=0.5):
     """A p-well over deep n-well: the p-tap ring at inner + margin and the n-well ring
-    that closes the deep n-well round it. Returns (p-tap ring, n-tap ring) outer boxes."""
+    that closes the deep n-well round it. Returns the outer boxes of the p-tap ring,
+    the n-tap ring and the n-well."""
     ptap = tap_ring(drawing, inner.grow(margin), kind="p")
     hole = ptap.grow(0.3)
     well_in = 1.2

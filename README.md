@@ -128,8 +128,8 @@ make          # every bench at tt on the extracted leaves, then the table of row
 make test     # tests of the measurement code and the layout primitives
 ```
 
-Both draw and extract the leaves first and install the Python packages they need
-(`requirements.txt`). `make signoff` runs the whole sign-off as CI does, at every
+`make` draws and extracts the leaves first, and both install the Python packages they
+need (`requirements.txt`). `make signoff` runs the whole sign-off as CI does, at every
 corner and mismatch sample, on `signoff/lna.toml` and then on each leaf. Three longer
 runs stay outside CI: `make fingers` (tran and p1db at tt on Magic's netlists, finger
 by finger), `make mismatch` (supply power over 60 mismatch samples at tt,
