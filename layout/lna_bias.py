@@ -4,7 +4,8 @@ import pathlib
 import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
-from prims import Box, Drawing, cut_array, mim, mos_row, nwell_around, res_high_po, resistor_marks, tap_ring, via
+from prims import (Box, Drawing, bar_tie, cut_array, mim, mos_row, nwell_around, res_high_po, resistor_marks,
+                   tap_ring, tap_strip, via)
 
 # pfet mirror rows of 4 XMP1, 8 XMP2 and 16 XMP3 fingers, symmetric about the middle of the row.
 # XMP2's 47 fingers leave the top row with 7.
@@ -37,28 +38,6 @@ CAP = 30.0
 CAP_PITCH = 31.6
 STRAP_H = 0.6
 STRAP_PITCH = 1.1
-
-
-def bar_tie(d, row, column, bar):
-    """A met1 strip from a source/drain column to a gate bar above or below it."""
-    metal = row.columns[column][1]
-    if metal.right < bar.left or metal.left > bar.right:
-        # a long gate's bar starts past the end column's metal
-        d.rect("met1", Box(min(metal.left, bar.left), bar.bottom, max(metal.right, bar.right), bar.top))
-    if bar.bottom > metal.top:
-        return d.rect("met1", Box(metal.left, metal.top - 0.1, metal.right, bar.top))
-    return d.rect("met1", Box(metal.left, bar.bottom, metal.right, metal.bottom + 0.1))
-
-
-def tap_strip(d, box, kind):
-    """A straight tap with licon, li and met1 along it."""
-    d.rect("tap", box)
-    d.rect("nsdm" if kind == "n" else "psdm", box.grow(0.125))
-    d.rect("li", box)
-    d.rect("met1", box)
-    cut_array(d, "licon", box.grow(-0.12), 0.17, 0.17)
-    cut_array(d, "mcon", box.grow(-0.12), 0.17, 0.19)
-    return box
 
 
 def track(d, rows, net, bottom, left, right):

@@ -1,6 +1,6 @@
 """The lna_stage1 leaf: the M1/M2 finger array between Cin and Ccas, the blocker clamp and the bypass bank."""
 
-from prims import Box, Drawing, isolated_pwell, mim, mos_row, res_high_po, resistor_marks, snap, tap_ring, via
+from prims import Box, Drawing, bar_tie, isolated_pwell, mim, mos_row, res_high_po, resistor_marks, snap, tap_ring, via
 
 UNIT = 30.0
 PITCH = 32.0
@@ -17,9 +17,7 @@ def pair(drawing, x, y):
     row = mos_row(drawing, x, y, FINGER, LENGTH, gates, columns,
                   buses={"below": ["gate"], "order": ["src", "mid", "out"]}, bus_height=1.2, bus_space=0.5)
     for key, index in (("src#left", 0), ("src#right", len(columns) - 1)):
-        bar = row.bars[key]
-        metal = row.columns[index][1]
-        drawing.rect("met1", Box(metal.left, metal.top - 0.1, metal.right, bar.top))
+        bar_tie(drawing, row, index, row.bars[key])
     return row
 
 
@@ -28,10 +26,9 @@ def clamp(drawing, x, y):
     columns = ["clamp", "out"] * 20 + ["clamp"]
     row = mos_row(drawing, x, y, FINGER, LENGTH, ["out"] * 40, columns, lvt=True,
                   buses={"order": ["clamp", "out"]}, bus_height=1.5, bus_space=0.6)
-    bar = row.bars["out"]
-    for net, metal in row.columns:
+    for index, (net, _) in enumerate(row.columns):
         if net == "out":
-            drawing.rect("met1", Box(metal.left, metal.top - 0.1, metal.right, bar.top))
+            bar_tie(drawing, row, index, row.bars["out"])
     ptap, ntap, outer = isolated_pwell(drawing, row.outline.grow(0.3))
 
     # both rings on clamp, from either end of the clamp bus
@@ -89,10 +86,10 @@ def draw():
     src_port = d.rect("met3", Box(-1.0, band - 0.5, x0 - 0.2, band + FINGER + 0.5))
     out_wide = d.rect("met3", Box(right + 0.2, band - 0.5, slot_left + CLEAR + 4.1, band + FINGER + 0.5))
 
-    # feed resistor beside Cin, gate end up, its marks widened to rpm's 1.27 um
+    # feed resistor beside Cin, gate end up
     feed_x, feed_y = slot_left + 0.8, 4.7
     feed = res_high_po(d, feed_x, feed_y, 0.35, 21.0)
-    resistor_marks(d, Box(feed_x - 0.275, feed_y - 2.2, feed_x + 0.625, feed_y + 21.0 + 2.2))
+    resistor_marks(d, Box(feed_x, feed_y - 2.2, feed_x + 0.35, feed_y + 21.0 + 2.2))
     via(d, feed[0], "li", "met1")
     via(d, feed[1], "li", "met2")
     d.rect("met2", Box(feed_x, feed[1].bottom, feed_x + 0.35, gate_strip.top))

@@ -2,7 +2,7 @@
 
 import klayout.db as db
 
-from prims import (TAP, Box, Drawing, cut_array, isolated_pwell, mim, mos_row, res_high_po,
+from prims import (TAP, Box, Drawing, bar_tie, cut_array, isolated_pwell, mim, mos_row, res_high_po,
                    resistor_marks, tap_ring, via)
 
 FINGER = 5.0
@@ -27,12 +27,6 @@ BYPASS_COLUMNS, BYPASS_ROWS = 7, 4
 ROW3 = 2 * HEAD + UNIT_L + 1.7
 ROW4 = ROW3 + FINGER + 1.4
 WELL_REACH = 3.16     # isolated_pwell past the row outline
-
-
-def marks(d, box):
-    """Resistor marks, widened so that a lone narrow resistor meets the rpm width."""
-    short = max(0.0, 0.9 - box.width) / 2
-    resistor_marks(d, box.grow(short, 0.0))
 
 
 def trim_columns(d, row):
@@ -77,9 +71,7 @@ def draw():
     m3 = mos_row(d, centre - width3 / 2, ROW3, FINGER, LENGTH, gates3, columns3,
                  buses={"below": ["gate"], "order": ["src", "x"]}, bus_height=1.8, bus_space=0.4)
     for key, index in (("src#left", 0), ("src#right", len(columns3) - 1)):
-        bar = m3.bars[key]
-        metal = m3.columns[index][1]
-        d.rect("met1", Box(metal.left, metal.top - 0.1, metal.right, bar.top))
+        bar_tie(d, m3, index, m3.bars[key])
 
     # x node, short and wide between the two rows
     d.rect("met2", Box(m4.buses["x"].left, m3.buses["x"].bottom, m4.buses["x"].right, m4.buses["x"].top))
@@ -90,7 +82,7 @@ def draw():
     array_left = centre - (count * pitch - UNIT_GAP) / 2
     heads = [res_high_po(d, array_left + k * pitch, HEAD, UNIT_W, UNIT_L, head=HEAD) for k in range(count)]
     array = Box(array_left, 0.0, array_left + count * pitch - UNIT_GAP, 2 * HEAD + UNIT_L)
-    marks(d, array)
+    resistor_marks(d, array)
     for bottom, top in heads:
         via(d, bottom, "li", "met1")
     for _, top in heads[1:-1]:
@@ -111,7 +103,7 @@ def draw():
     rg_left = array.left - 2.2
     rg_bottom = 0.7 + HEAD
     rg_heads = res_high_po(d, rg_left, rg_bottom, 0.35, 19.2, head=HEAD)
-    marks(d, Box(rg_left, rg_bottom - HEAD, rg_left + 0.35, rg_bottom + 19.2 + HEAD))
+    resistor_marks(d, Box(rg_left, rg_bottom - HEAD, rg_left + 0.35, rg_bottom + 19.2 + HEAD))
     gate_pad = Box(rg_left - 0.6 - 1.2, gate_bar.bottom - 0.6, rg_left - 0.6, gate_bar.top + 0.4)
     via(d, gate_pad, "met1", "met4")
     d.rect("met1", Box(gate_pad.right - 0.2, tops.top + 0.2, gate_bar.left + 0.3, gate_bar.top))
@@ -166,7 +158,7 @@ def draw():
     rdamp_left = well.right + 0.48 + 0.1
     rdamp_bottom = tank_bus.top + 0.2 - HEAD - 5.25
     rdamp_heads = res_high_po(d, rdamp_left, rdamp_bottom, 0.69, 5.25, head=HEAD)
-    marks(d, Box(rdamp_left, rdamp_bottom - HEAD, rdamp_left + 0.69, rdamp_bottom + 5.25 + HEAD))
+    resistor_marks(d, Box(rdamp_left, rdamp_bottom - HEAD, rdamp_left + 0.69, rdamp_bottom + 5.25 + HEAD))
     via(d, rdamp_heads[1], "li", "met2")
     tank_pad = Box(rdamp_left + 0.69 + 1.2, tank_bus.bottom, rdamp_left + 0.69 + 2.4, tank_bus.top)
     d.rect("met2", Box(clamp_row.buses["tank"].right - 0.1, tank_bus.bottom, tank_pad.right, tank_bus.top))

@@ -237,7 +237,29 @@ def mos_row(drawing, x, y, width, length, gates, columns, kind="n", lvt=False,
     return row
 
 
+def bar_tie(drawing, row, column, bar):
+    """A met1 strip from a source/drain column to a gate bar above or below it."""
+    metal = row.columns[column][1]
+    if metal.right < bar.left or metal.left > bar.right:
+        # a long gate's bar starts past the end column's metal
+        drawing.rect("met1", Box(min(metal.left, bar.left), bar.bottom, max(metal.right, bar.right), bar.top))
+    if bar.bottom > metal.top:
+        return drawing.rect("met1", Box(metal.left, metal.top - 0.1, metal.right, bar.top))
+    return drawing.rect("met1", Box(metal.left, bar.bottom, metal.right, metal.bottom + 0.1))
+
+
 # Wells and taps
+
+def tap_strip(drawing, box, kind):
+    """A straight tap with licon, li and met1 along it."""
+    drawing.rect("tap", box)
+    drawing.rect("nsdm" if kind == "n" else "psdm", box.grow(0.125))
+    drawing.rect("li", box)
+    drawing.rect("met1", box)
+    cut_array(drawing, "licon", box.grow(-0.12), 0.17, 0.17)
+    cut_array(drawing, "mcon", box.grow(-0.12), 0.17, 0.19)
+    return box
+
 
 def tap_ring(drawing, inner, kind="p", width=TAP):
     """A tap ring outside inner, with licon, li and met1 all round; returns its met1 outer box."""
@@ -313,7 +335,11 @@ def res_high_po(drawing, x, y, width, length, head=2.2):
 
 
 def resistor_marks(drawing, box):
-    """rpm, psdm and npc over one resistor or an array of them."""
+    """rpm, psdm and npc over one resistor or an array of them.
+
+    A lone 0.35 or 0.69 um resistor is widened about its centre, since rpm must be
+    at least 1.27 um wide (rpm.1a)."""
+    box = box.grow(max(0.0, 0.9 - box.width) / 2, 0.0)
     drawing.rect("rpm", box.grow(0.2))
     drawing.rect("psdm", box.grow(0.2))
     drawing.rect("npc", box.grow(0.2))

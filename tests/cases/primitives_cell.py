@@ -3,7 +3,7 @@
 import pathlib
 import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "layout"))
-from prims import Box, Drawing, isolated_pwell, mim, mos_row, nwell_around, res_high_po, resistor_marks, tap_ring, via
+from prims import Box, Drawing, bar_tie, isolated_pwell, mim, mos_row, nwell_around, res_high_po, resistor_marks, tap_ring, via
 
 d = Drawing("primitives")
 
@@ -11,9 +11,7 @@ d = Drawing("primitives")
 row = mos_row(d, 0, 0, 2.0, 0.15, ["s#l", "g1", "g2", "g2", "g1", "s#r"], ["s", "s", "m", "d", "m", "s", "s"],
               buses={"below": ["g1"], "order": ["s", "m", "d"]}, bus_height=0.4, bus_space=0.2)
 for key, column in (("s#l", 0), ("s#r", 6)):
-    bar = row.bars[key]
-    metal = row.columns[column][1]
-    d.rect("met1", Box(metal.left, metal.top - 0.1, metal.right, bar.top))
+    bar_tie(d, row, column, row.bars[key])
 d.pin("met2", Box(row.buses["s"].left, row.buses["s"].bottom, row.buses["s"].left + 0.5, row.buses["s"].top), "s")
 d.pin("met2", Box(row.buses["d"].right - 0.5, row.buses["d"].bottom, row.buses["d"].right, row.buses["d"].top), "d")
 d.pin("met1", row.bars["g1"], "g1")
@@ -33,8 +31,7 @@ d.pin("met1", Box(ring.left, ring.bottom, ring.right, ring.bottom + 0.41), "vdd"
 # diode-connected nfet_lvt in an isolated p-well
 crow = mos_row(d, 12, 0, 1.5, 0.15, ["o2", "o2"], ["c", "o2", "c"], kind="n", lvt=True,
                buses={"order": ["c"]}, bus_height=0.4, bus_space=0.2)
-metal = crow.columns[1][1]
-d.rect("met1", Box(metal.left, metal.top - 0.1, metal.right, crow.bars["o2"].top))
+bar_tie(d, crow, 1, crow.bars["o2"])
 ptap, ntap, outer = isolated_pwell(d, crow.outline.grow(0.3))
 d.pin("met1", crow.bars["o2"], "o2")
 bus = crow.buses["c"]
