@@ -81,7 +81,7 @@ primitives, into `build/gds/` (`make gds`). Each has its own configuration in
 capacitance extraction and one row on the leaf alone, at the five corners. Every
 configuration ends in SIGNOFF PASS. The coils stay off the core.
 
-| Leaf | Size | Area | Own row, worst corner |
+| Leaf | Size | Area | Own row, worst of the five corners (extracted) |
 | --- | --- | --- | --- |
 | lna_stage1 | 259 x 140 um | 36,290 um2 | M1 current at a fixed gate bias, 1.15 mA (ss_cold), 1 to 8 mA |
 | lna_stage2 | 219 x 154 um | 33,613 um2 | gain from in to the tap, -6.37 dB (ss_cold), at least -7.5 dB |
@@ -95,8 +95,8 @@ shorted dummy unit at each end. In the bias, XMREF and XMCP form one common-cent
 pfet mirror is interdigitated over six rows in its own n-well. XMR1 (0.15 um) and
 XMCP (4 um) differ in length, so they can't share an array and sit side by side.
 Each clamp sits in an isolated p-well over deep n-well, and each leaf has one ground
-with its substrate ring. The areas are the `CELL.area_um2` figures of each leaf's
-whole run. The benches of
+with its substrate ring. The areas and the row figures come from each leaf's whole run of
+`signoff run signoff/CELL.toml` at this release. The benches of
 `signoff/lna.toml` simulate Magic's extraction with the parallel fingers of each
 device merged into one instance with `m` (`make extract`, `layout/merge.py`), which
 runs as the separate fingers do and about ten times faster.
