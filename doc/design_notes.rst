@@ -583,7 +583,7 @@ Rules met while drawing
   are widened to that width.
 - On a 4 um gate the bar metal starts about 0.3 um in from the bar's end, so a
   straight tie from a dummy's bar to its column missed it by 0.03 um (met1 spacing).
-  The bias ties along the bar.
+  The primitives' bar tie now runs along the bar to the column.
 - The side via stacks of stage 2's ring met the top one at a corner and left a met2
   notch. They stop 0.5 um short.
 
