@@ -579,8 +579,8 @@ alone extracted.
 Rules met while drawing
 -----------------------
 
-- A lone 0.35 or 0.69 um resistor got rpm narrower than 1.27 um (rpm.1a). Its marks
-  are widened to that width.
+- A lone 0.35 or 0.69 um resistor got rpm narrower than 1.27 um (rpm.1a). The primitives now
+  widen its marks to that width.
 - On a 4 um gate the bar metal starts about 0.3 um in from the bar's end, so a
   straight tie from a dummy's bar to its column missed it by 0.03 um (met1 spacing).
   The primitives' bar tie now runs along the bar to the column.
