@@ -8,7 +8,7 @@ BENCHES := sp noise p1db tran loop blocker
 
 LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
 
-.PHONY: all typical test gds extract fingers pictures signoff crossings mismatch clean $(BENCHES)
+.PHONY: all typical test gds extract fingers pictures signoff crossings mismatch parasitics touchstone clean $(BENCHES)
 
 all: typical
 
@@ -63,6 +63,26 @@ mismatch: build/setup.stamp extract
 	@status=0; $(SIGNOFF) sim $(CONFIG) tran --corner tt --samples $(MISMATCH_SAMPLES) -j 4 || status=$$?; \
 	echo; $(PYTHON) -m measure.spread build/signoff/lna.sim.tran/spec/values.csv power_mismatch $(MISMATCH_SAMPLES) \
 	&& exit $$status
+
+# At tt on the schematic leaves no parasitic model, each model alone and all of them, then
+# all of them on the extracted leaves (a design run, not in CI). signoff sim exits non-zero
+# when a case misses a row (the bond alone misses supply_z), so the table gives the verdict
+# and fails on any missing run or figure.
+PARASITIC_CASES := none pads returns bond esl bias_lines all all_extracted
+parasitics: build/setup.stamp extract
+	@mkdir -p build/parasitics; for case in $(PARASITIC_CASES); do \
+	  at=$$($(PYTHON) -m measure.parasitics options $$case) || exit 1; \
+	  echo "$(SIGNOFF) sim $(CONFIG) sp noise loop --corner tt --samples 0 -j 2 --out build/parasitics/$$case $$at"; \
+	  $(SIGNOFF) sim $(CONFIG) sp noise loop --corner tt --samples 0 -j 2 --out build/parasitics/$$case $$at \
+	    > build/parasitics/$$case.log 2>&1 || echo "$$case: signoff sim exited $$?, see build/parasitics/$$case.log"; \
+	done
+	$(PYTHON) -m measure.parasitics table build/parasitics build/parasitics.csv
+
+# S-parameters from 0.1 to 10 GHz at the five corners on the extracted leaves, as Touchstone files
+TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot
+touchstone: build/setup.stamp extract
+	$(SIGNOFF) sim $(CONFIG) sp --corner $(TOUCHSTONE_CORNERS) --samples 0 -j 2 --out build/touchstone/runs
+	$(PYTHON) -m measure.touchstone build/touchstone/runs build/touchstone $(TOUCHSTONE_CORNERS)
 
 # Every corner, mismatch and row, as CI runs it
 signoff: extract

@@ -22,6 +22,7 @@ def sp_figures(folder):
     band = read_table(folder / "sp_band.txt", SP_VECTORS)
     wide = read_table(folder / "sp_wide.txt", SP_VECTORS)
     figures = rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"])
+    figures["s21_2g44_db"] = float(rf.db20(rf.sample_at(band["frequency"], band["s_2_1"], 2.44e9)))
     merged = {name: np.concatenate((wide[name], band[name])) for name in SP_VECTORS}
     figures.update(rf.stability_figures(merged["frequency"], merged["s_1_1"], merged["s_1_2"],
                                         merged["s_2_1"], merged["s_2_2"]))

@@ -44,6 +44,18 @@ def band_figures(frequency, s11, s21, s12, low=2.40e9, high=2.48e9):
     }
 
 
+def sample_at(frequency, values, at):
+    """The value of a sweep at one of its own points, within 1 ppm of `at`.
+
+    A sweep without such a point fails rather than being interpolated.
+    """
+    frequency = np.real(np.asarray(frequency))
+    nearest = int(np.argmin(np.abs(frequency - at)))
+    if abs(frequency[nearest] - at) > 1e-6 * at:
+        raise MeasurementError(f"no point at {at:.6g} Hz, the nearest is {frequency[nearest]:.6g} Hz")
+    return np.asarray(values)[nearest]
+
+
 def centre_frequency(frequency, magnitude_db, low=1.0e9, high=5.0e9, dip=False):
     """Frequency of the peak (or dip) of a response between low and high, from a
     parabola through the three points around it on a log-frequency axis."""

@@ -1,5 +1,6 @@
 """Readers for the text that the ngspice benches write."""
 
+import csv
 import re
 from pathlib import Path
 
@@ -8,6 +9,11 @@ import numpy as np
 
 class MeasurementError(Exception):
     """A bench output that can't give a figure."""
+
+
+VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
+# signoff calls the extracted leaves "configured", the netlists that the configuration names
+NETLISTS = {"schematic": "schematic", "configured": "extracted"}
 
 
 def read_table(path, required=()):
@@ -82,3 +88,27 @@ def read_assignments(path):
     if not values:
         raise MeasurementError(f"{path}: no values")
     return values
+
+
+def read_places(path):
+    """The places and netlists that a run's spec/values.csv names, as {where: netlist}."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    lines = list(csv.reader(path.read_text().splitlines()))
+    if not lines or lines[0] != VALUES_HEADER:
+        raise MeasurementError(f"{path}: header is not {','.join(VALUES_HEADER)}")
+    places = {}
+    for number, fields in enumerate(lines[1:], start=2):
+        if not fields:
+            continue
+        if len(fields) != len(VALUES_HEADER):
+            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(VALUES_HEADER)}")
+        _, where, _, _, netlist = fields
+        if netlist not in NETLISTS:
+            raise MeasurementError(f"{path}:{number}: unknown netlist '{netlist}'")
+        if places.setdefault(where, netlist) != netlist:
+            raise MeasurementError(f"{path}:{number}: {where} mixes netlists")
+    if not places:
+        raise MeasurementError(f"{path}: no rows")
+    return places

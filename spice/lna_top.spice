@@ -5,6 +5,8 @@
 .include lna_match.spice
 
 * Parasitic scales (1 nominal, 0 removes the model)
+* signoff sim --at pad_scale=0 overrides one, because signoff repeats its .param lines
+* at the end of the run deck and ngspice keeps the last definition.
 .param pad_scale=1 return_scale=1 bond_scale=1 bias_line_scale=1 esl_scale=1
 
 .subckt lna rf_in rf_out vdd gnd gnd_in iref

@@ -1,29 +1,33 @@
 * Package and interconnect parasitics of the LNA
 * Every model takes scale = 1 for its nominal value and 0 to remove it.
+* At 0 a series resistor is held at 1 uohm, because ngspice raises a zero resistor to
+* 1e-12 ohm, whose conductance swamps its nodes (0.1 % off in a 50 ohm divider). Zero
+* inductors and capacitors are exact shorts and opens. Avoid .if here, because with it
+* ngspice evaluates the kit's unused models and stops on their undefined parameters.
 
 * RF pad to substrate
 .subckt rf_pad pad gnd scale=1
-Rpad pad sub {10*scale}
+Rpad pad sub {scale == 0 ? 1u : 10*scale}
 Cpad sub gnd {100f*scale}
 .ends rf_pad
 
 * Supply bond wire
 .subckt bond a b scale=1
 Lbond a mid {1n*scale}
-Rbond mid b {0.3*scale}
+Rbond mid b {scale == 0 ? 1u : 0.3*scale}
 .ends bond
 
 * Downbonds and via stack of one ground
 .subckt ground_return a b scale=1
 Lret a mid {0.3n*scale}
-Rret mid b {0.2*scale}
+Rret mid b {scale == 0 ? 1u : 0.2*scale}
 .ends ground_return
 
 * Long narrow bias line, as a pi section
 .subckt bias_line a b gnd scale=1
 Cline_a a gnd {15f*scale}
 Lline a mid {1n*scale}
-Rline mid b {20*scale}
+Rline mid b {scale == 0 ? 1u : 20*scale}
 Cline_b b gnd {15f*scale}
 .ends bias_line
 

@@ -153,6 +153,7 @@ def test_main_prints_figures(run_case, capsys):
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["s21_min_db"]) == pytest.approx(-6.0, abs=0.01)
     assert float(lines["k_min"]) == pytest.approx(2.116, abs=0.01)
+    assert float(lines["s21_2g44_db"]) == pytest.approx(-6.0, abs=0.01)
 
 
 def test_noise_figures_refuse_sources_that_do_not_add_up(run_case):

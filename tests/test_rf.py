@@ -179,3 +179,21 @@ def test_centre_frequency_refuses_an_edge_or_a_short_sweep():
         rf.centre_frequency(frequency, rf.db20(resonance(frequency, 0.5e9)))
     with pytest.raises(MeasurementError):
         rf.centre_frequency(frequency[frequency < 3e9], rf.db20(resonance(frequency[frequency < 3e9], 2.44e9)))
+
+
+@pytest.mark.parametrize("reverse", [False, True])
+def test_sample_at_takes_the_point_itself(reverse):
+    frequency = np.linspace(2.40e9, 2.48e9, 41)
+    values = 1.0 + (frequency - 2.40e9) / 1e9 * (1 - 2j)
+    if reverse:
+        frequency, values = frequency[::-1], values[::-1]
+    assert rf.sample_at(frequency, values, 2.44e9) == pytest.approx(1.04 - 0.08j, abs=1e-12)
+    assert rf.sample_at(frequency, values, 2.40e9) == pytest.approx(1.0, abs=1e-12)
+
+
+def test_sample_at_refuses_a_sweep_that_misses_the_point():
+    frequency = np.linspace(2.40e9, 2.48e9, 40)
+    with pytest.raises(MeasurementError):
+        rf.sample_at(frequency, np.ones(40), 2.44e9)
+    with pytest.raises(MeasurementError):
+        rf.sample_at(frequency, np.ones(40), 2.50e9)
