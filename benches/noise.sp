@@ -1,4 +1,4 @@
-LNA noise figure at 2.44 GHz from a 290 K source
+LNA noise figure from 2.0 to 2.9 GHz, 290 K source
 .include ../spice/lna.spice
 
 Vdd vdd 0 {vdd}
@@ -16,8 +16,12 @@ Rload rf_out 0 50 noisy=0
 op
 let circuit_temp = @rload[temp]
 alter rsrc dtemp = 16.85 - circuit_temp
-noise v(rf_out) Vsrc lin 1 2.44e9 2.44e9 1
+* 10 MHz steps from 2.0 to 2.9 GHz, so that 2.44 GHz is a point of the sweep. The
+* last argument keeps each source's part at every point.
+noise v(rf_out) Vsrc lin 91 2.0e9 2.9e9 1
 setplot noise1
-print all > noise.txt
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt all
 .endc
 .end

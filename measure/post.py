@@ -53,13 +53,39 @@ def device_label(name):
     return ".".join(path)
 
 
-def noise_figures(folder):
-    values = read_assignments(folder / "noise.txt")
-    for name in ("onoise_spectrum", "onoise_rsrc"):
-        if name not in values:
-            raise MeasurementError(f"noise.txt: no {name}")
+def read_noise(folder):
+    table = read_table(folder / "noise.txt", ("frequency", "onoise_spectrum", "onoise_rsrc"), real=True)
+    frequency = table["frequency"]
+    if np.any(np.diff(frequency) <= 0):
+        raise MeasurementError("noise.txt: the frequencies do not rise")
+    return table
+
+
+def noise_figure_curve(table):
+    return np.array([rf.noise_figure_db(total, source)
+                     for total, source in zip(table["onoise_spectrum"], table["onoise_rsrc"])])
+
+
+def noise_sweep(folder):
+    """Frequency and noise figure (dB) at every point of the noise bench's sweep."""
+    table = read_noise(folder)
+    return table["frequency"], noise_figure_curve(table)
+
+
+def noise_figures(folder, centre=2.44e9, low=2.40e9, high=2.48e9):
+    table = read_noise(folder)
+    frequency = table["frequency"]
+    hits = np.flatnonzero(np.abs(frequency - centre) <= 1e-9 * centre)
+    if hits.size != 1:
+        raise MeasurementError(f"noise.txt: no point of the sweep at {centre / 1e9:g} GHz")
+    at = int(hits[0])
+    values = {name: float(column[at]) for name, column in table.items()}
     total = values["onoise_spectrum"]
     figures = {"nf_db": rf.noise_figure_db(total, values["onoise_rsrc"])}
+
+    rf.require_span(frequency, low, high, "noise")
+    inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
+    figures["nf_band_max_db"] = float(noise_figure_curve(table)[inside].max())
 
     # ngspice names a source onoise_NAME (parts NAME_part) or onoise.NAME (parts NAME.part)
     sources = [name for name in values if name[:7] in ("onoise_", "onoise.") and name != "onoise_spectrum"]
@@ -94,7 +120,9 @@ def plateaus(time, level, least):
     return [(time[a], time[b]) for a, b in spans if time[b] - time[a] >= least]
 
 
-def p1db_figures(folder, frequency=2.44e9):
+def compression_sweep(folder, frequency=2.44e9):
+    """Available input power (dBm) and gain (dB) at each step of the p1db bench,
+    with the waveform and each step's time window."""
     names = ["time", "env", "emf", "out"] + [f"{d}_{t}" for d in DEVICES for t in "dgs"]
     wave = read_table(folder / "p1db.txt", names)
     time = wave["time"]
@@ -102,16 +130,21 @@ def p1db_figures(folder, frequency=2.44e9):
     if len(steps) < 3:
         raise MeasurementError(f"p1db.txt: {len(steps)} input steps found, need three or more")
 
-    power, gain, windows = [], [], []
+    power, gain = [], []
     for start, stop in steps:
         settled = start + 0.5 * (stop - start)
         emf = rf.tone_amplitude(time, wave["emf"], frequency, settled, stop)
         out = rf.tone_amplitude(time, wave["out"], frequency, settled, stop)
         power.append(rf.dbm_from_emf(emf))
         gain.append(float(rf.db20(2 * out / emf)))
-        windows.append((start, stop))
+    return np.array(power), np.array(gain), wave, steps
+
+
+def p1db_figures(folder, frequency=2.44e9):
+    power, gain, wave, windows = compression_sweep(folder, frequency)
+    time = wave["time"]
     icp1 = rf.compression_point(power, gain)
-    figures = {"icp1_dbm": icp1, "gain_small_db": gain[int(np.argmin(power))]}
+    figures = {"icp1_dbm": icp1, "gain_small_db": float(gain[int(np.argmin(power))])}
 
     order = np.argsort(power)
     at = next(int(i) for i in order if power[i] >= icp1)
@@ -159,17 +192,18 @@ def tran_figures(folder):
     }
 
 
-def terminal_peaks(wave, inside):
-    """Greatest gate-source, gate-drain and drain-source voltage of each device.
+def terminal_swings(wave):
+    """Gate-source, gate-drain and drain-source voltage of each device against time.
 
     Devices are the column groups NAME_d, NAME_g, NAME_s. Where a group also has
     NAME_b, the device is off at bias and its gate-bulk voltage counts as well.
+    Keys are NAME_gs, NAME_gd, NAME_ds and NAME_gb.
     """
     devices = sorted({name[:-2] for name in wave if name[-2:] in ("_d", "_g", "_s", "_b")})
     missing = [device for device in DEVICES if device not in devices]
     if missing:
         raise MeasurementError(f"no terminals for {', '.join(missing)}")
-    peaks = {}
+    swings = {}
     for device in devices:
         terminals = {t: wave.get(f"{device}_{t}") for t in "dgsb"}
         if any(terminals[t] is None for t in "dgs"):
@@ -178,12 +212,19 @@ def terminal_peaks(wave, inside):
         if terminals["b"] is not None:
             pairs.append(("gb", "g", "b"))
         for label, first, second in pairs:
-            swing = terminals[first][inside] - terminals[second][inside]
-            peaks[f"{device}_{label}_peak_v"] = float(np.max(np.abs(swing)))
-    return peaks
+            swings[f"{device}_{label}"] = terminals[first] - terminals[second]
+    return swings
 
 
-def blocker_figures(folder):
+def terminal_peaks(wave, inside):
+    """Greatest magnitude of each terminal voltage of terminal_swings over inside."""
+    return {f"{name}_peak_v": float(np.max(np.abs(swing[inside])))
+            for name, swing in terminal_swings(wave).items()}
+
+
+def read_blocker(folder):
+    """The blocker bench's windows and waveform, and the span over which stress is judged
+    (from the start of the burst to the end of the run)."""
     windows = read_windows(folder / "blocker_windows.txt",
                            ("burst_start", "burst_stop", "before_start", "before_stop",
                             "after_start", "after_stop", "tone_freq"))
@@ -196,8 +237,24 @@ def blocker_figures(folder):
         raise MeasurementError("the gain before the burst is taken inside it")
 
     wave = read_table(folder / "blocker.txt", ("time", "emf", "out"))
+    inside = wave["time"] >= burst[0]
+    if np.count_nonzero(inside) < 2:
+        raise MeasurementError("the waveform ends before the burst")
+    return windows, wave, inside
+
+
+def worst_terminal(wave, inside):
+    """Name (such as m2_ds) and peak of the greatest terminal voltage over inside."""
+    peaks = terminal_peaks(wave, inside)
+    name = max(peaks, key=peaks.get)
+    return name[:-len("_peak_v")], peaks[name]
+
+
+def blocker_figures(folder):
+    windows, wave, inside = read_blocker(folder)
     time = wave["time"]
     frequency = windows["tone_freq"]
+    burst = (windows["burst_start"], windows["burst_stop"])
 
     def gain(start, stop):
         emf = rf.tone_amplitude(time, wave["emf"], frequency, start, stop)
@@ -208,12 +265,9 @@ def blocker_figures(folder):
     quarter = (burst[1] - burst[0]) / 4
     level = rf.tone_amplitude(time, wave["emf"], frequency, burst[0] + quarter, burst[1] - quarter)
 
-    inside = time >= burst[0]
-    if np.count_nonzero(inside) < 2:
-        raise MeasurementError("the waveform ends before the burst")
     peaks = terminal_peaks(wave, inside)
     figures = {
-        "stress_v": max(peaks.values()),
+        "stress_v": worst_terminal(wave, inside)[1],
         "recovery_db": abs(after - before),
         "gain_before_db": before,
         "gain_after_db": after,

@@ -10,11 +10,13 @@ class MeasurementError(Exception):
     """A bench output that can't give a figure."""
 
 
-def read_table(path, required=()):
+def read_table(path, required=(), real=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     A complex vector takes two columns under one name (real, imaginary) and
     comes back as one complex array. Names are returned in lower case.
+    With real=True every vector is real, and a name written twice must repeat
+    its column, as the scale does when a deck writes 'all'.
     """
     path = Path(path)
     if not path.is_file():
@@ -37,6 +39,15 @@ def read_table(path, required=()):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: NaN or infinite values")
 
+    columns = real_columns(path, names, data) if real else complex_columns(names, data)
+
+    missing = [name for name in required if name.lower() not in columns]
+    if missing:
+        raise MeasurementError(f"{path}: missing vectors {', '.join(missing)}")
+    return columns
+
+
+def complex_columns(names, data):
     columns = {}
     index = 0
     while index < len(names):
@@ -47,10 +58,15 @@ def read_table(path, required=()):
         else:
             columns[name] = data[:, index]
             index += 1
+    return columns
 
-    missing = [name for name in required if name.lower() not in columns]
-    if missing:
-        raise MeasurementError(f"{path}: missing vectors {', '.join(missing)}")
+
+def real_columns(path, names, data):
+    columns = {}
+    for index, name in enumerate(names):
+        if name in columns and not np.array_equal(columns[name], data[:, index]):
+            raise MeasurementError(f"{path}: two different columns named {name}")
+        columns[name] = data[:, index]
     return columns
 
 

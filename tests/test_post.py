@@ -32,6 +32,18 @@ def test_read_table_refuses_garbled_files(tmp_path, text):
         read_table(path)
 
 
+def test_read_table_real_collapses_a_repeated_scale(tmp_path):
+    path = tmp_path / "t.txt"
+    write_table(path, ["frequency", "frequency", "a"], [[1, 1, 3], [2, 2, 4]])
+    table = read_table(path, ("frequency", "a"), real=True)
+    assert list(table) == ["frequency", "a"]
+    assert table["frequency"].dtype == float
+    assert list(table["frequency"]) == [1, 2]
+    write_table(path, ["frequency", "frequency", "a"], [[1, 1, 3], [2, 5, 4]])
+    with pytest.raises(MeasurementError):
+        read_table(path, real=True)
+
+
 def test_read_table_refuses_missing_file_or_vector(tmp_path):
     with pytest.raises(MeasurementError):
         read_table(tmp_path / "none.txt")
@@ -101,6 +113,14 @@ def test_p1db_figures_on_a_known_compression(tmp_path):
     assert figures["m4_vdg_peak_v"] == pytest.approx(1.4 + swing - 0.5, rel=0.02)
 
 
+def test_compression_sweep_steps(tmp_path):
+    synthetic_p1db(tmp_path)
+    power, gain, _, steps = post.compression_sweep(tmp_path)
+    assert len(steps) == power.size == gain.size == 31
+    assert power == pytest.approx(np.arange(-40.0, -9.0, 1.0), abs=0.02)
+    assert gain == pytest.approx(17 - np.maximum(0.0, power + 20) * 0.5, abs=0.02)
+
+
 def test_p1db_figures_fail_on_missing_vector(tmp_path):
     synthetic_p1db(tmp_path)
     path = tmp_path / "p1db.txt"
@@ -155,13 +175,108 @@ def test_main_prints_figures(run_case, capsys):
     assert float(lines["k_min"]) == pytest.approx(2.116, abs=0.01)
 
 
+def drop_columns(path, prefix):
+    lines = path.read_text().splitlines()
+    keep = [index for index, name in enumerate(lines[0].split()) if not name.startswith(prefix)]
+    path.write_text("\n".join(" ".join(line.split()[i] for i in keep) for line in lines) + "\n")
+
+
 def test_noise_figures_refuse_sources_that_do_not_add_up(run_case):
     folder = run_case("attenuator_noise.sp")
-    path = folder / "noise.txt"
-    lines = [line for line in path.read_text().splitlines() if not line.startswith("onoise_r2")]
-    path.write_text("\n".join(lines) + "\n")
+    drop_columns(folder / "noise.txt", "onoise_r2")
     with pytest.raises(MeasurementError):
         post.noise_figures(folder)
+
+
+def resonant_shunt_nf_db(frequency):
+    """Noise figure of tests/cases/resonant_noise.sp: 25 ohm at 27 C in series with
+    100 nH and 44 fF across the input, between a 290 K 50 ohm source and a noiseless
+    50 ohm load."""
+    omega = 2 * np.pi * frequency
+    shunt = 25 + 1j * omega * 100e-9 + 1 / (1j * omega * 44e-15)
+    node = shunt * 50 / (shunt + 50)
+    from_source = node / (50 + node)
+    from_shunt = 25 / (25 + shunt)
+    return 10 * np.log10(1 + 300.15 * 25 * np.abs(from_shunt) ** 2 / (290 * 50 * np.abs(from_source) ** 2))
+
+
+def test_noise_sweep_of_a_resonant_shunt(run_case):
+    folder = run_case("resonant_noise.sp")
+    frequency, nf = post.noise_sweep(folder)
+    assert frequency.size == 91
+    assert nf == pytest.approx(resonant_shunt_nf_db(frequency), abs=0.001)
+
+    # the curve falls by about 0.5 dB a step here, so a neighbouring point would show
+    figures = post.noise_figures(folder)
+    assert figures["nf_db"] == pytest.approx(resonant_shunt_nf_db(2.44e9), abs=0.001)
+    assert figures["nf_db"] == pytest.approx(1.478, abs=0.01)
+    band = np.linspace(2.40e9, 2.48e9, 9)
+    assert figures["nf_band_max_db"] == pytest.approx(resonant_shunt_nf_db(band).max(), abs=0.001)
+    assert figures["noise_share_rsh_pct"] == pytest.approx(
+        100 * (1 - 10 ** (-resonant_shunt_nf_db(2.44e9) / 10)), abs=0.01)
+
+
+def synthetic_noise(folder, frequency, nf_db):
+    """noise.txt as the bench writes it, the scale twice and the source resistor's
+    part giving nf_db at each point."""
+    source = np.full(frequency.size, 1e-9)
+    total = source * 10 ** (np.asarray(nf_db) / 20)
+    rest = np.sqrt(total ** 2 - source ** 2)
+    write_table(folder / "noise.txt",
+                ["frequency", "frequency", "onoise_rsrc", "onoise_rsrc_thermal", "onoise_r1",
+                 "onoise_r1_thermal", "onoise_spectrum"],
+                np.column_stack([frequency, frequency, source, source, rest, rest, total]))
+
+
+@pytest.mark.parametrize("rising", [False, True])
+def test_noise_band_worst_in_either_order(tmp_path, rising):
+    frequency = np.linspace(2.0e9, 2.9e9, 91)
+    nf = 2 + (frequency - 2.44e9) / 1e9
+    # out-of-band points higher than any in band must be ignored
+    nf[0] = nf[-1] = 9.0
+    if not rising:
+        nf = 4 - nf
+        nf[0] = nf[-1] = 9.0
+    synthetic_noise(tmp_path, frequency, nf)
+    figures = post.noise_figures(tmp_path)
+    assert figures["nf_db"] == pytest.approx(2.0, abs=1e-6)
+    assert figures["nf_band_max_db"] == pytest.approx(2.04, abs=1e-6)
+
+
+def test_noise_figures_refuse_a_sweep_without_the_centre(tmp_path):
+    frequency = np.linspace(2.005e9, 2.895e9, 90)
+    synthetic_noise(tmp_path, frequency, np.full(frequency.size, 3.0))
+    with pytest.raises(MeasurementError, match="2.44 GHz"):
+        post.noise_figures(tmp_path)
+
+
+@pytest.mark.parametrize("frequency", [
+    np.linspace(2.42e9, 2.9e9, 49),
+    np.linspace(2.9e9, 2.0e9, 91),
+])
+def test_noise_figures_refuse_short_or_falling_sweeps(tmp_path, frequency):
+    synthetic_noise(tmp_path, frequency, np.full(frequency.size, 3.0))
+    with pytest.raises(MeasurementError):
+        post.noise_figures(tmp_path)
+
+
+def test_noise_figures_refuse_a_missing_or_garbled_file(tmp_path):
+    with pytest.raises(MeasurementError):
+        post.noise_figures(tmp_path)
+    frequency = np.linspace(2.0e9, 2.9e9, 91)
+    synthetic_noise(tmp_path, frequency, np.full(frequency.size, 3.0))
+    path = tmp_path / "noise.txt"
+    lines = path.read_text().splitlines()
+    lines[45] = lines[45].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+    with pytest.raises(MeasurementError):
+        post.noise_figures(tmp_path)
+
+
+def test_noise_figures_refuse_the_single_point_print(tmp_path):
+    (tmp_path / "noise.txt").write_text("frequency = 2.44e9\nonoise_spectrum = 2e-9\nonoise_rsrc = 1e-9\n")
+    with pytest.raises(MeasurementError):
+        post.noise_figures(tmp_path)
 
 
 def synthetic_blocker(folder, gain_after=17.0, peaks=None, drop=None, windows=None):
@@ -221,6 +336,11 @@ def test_blocker_stress_is_the_worst_device_in_either_order(tmp_path, first, sec
     figures = post.blocker_figures(tmp_path)
     assert figures["stress_v"] == pytest.approx(2.2, abs=0.01)
     assert figures[f"{first}_ds_peak_v"] > figures[f"{second}_ds_peak_v"]
+    _, wave, inside = post.read_blocker(tmp_path)
+    assert post.worst_terminal(wave, inside) == (f"{first}_ds", pytest.approx(2.2, abs=0.01))
+    swing = post.terminal_swings(wave)[f"{first}_ds"]
+    assert swing[~inside] == pytest.approx(1.0)
+    assert swing.max() == pytest.approx(2.2, abs=0.01)
 
 
 @pytest.mark.parametrize("gain_after", [16.6, 17.4])

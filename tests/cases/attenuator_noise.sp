@@ -11,8 +11,10 @@ set num_threads=1
 op
 let circuit_temp = @rload[temp]
 alter rsrc dtemp = 16.85 - circuit_temp
-noise v(out) Vsrc lin 1 2.44e9 2.44e9 1
+noise v(out) Vsrc lin 91 2.0e9 2.9e9 1
 setplot noise1
-print all > noise.txt
+set wr_singlescale
+set wr_vecnames
+wrdata noise.txt all
 .endc
 .end
