@@ -8,7 +8,7 @@ BENCHES := sp noise p1db tran loop blocker
 
 LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
 
-.PHONY: all typical test gds extract fingers pictures signoff crossings mismatch clean $(BENCHES)
+.PHONY: all typical test gds extract fingers pictures plots tables signoff crossings mismatch clean $(BENCHES)
 
 all: typical
 
@@ -46,6 +46,31 @@ fingers: build/setup.stamp extract
 # Small pictures of the drawn leaves for the README
 pictures: gds
 	$(KLAYOUT_PYTHON) layout/snapshot.py build/gds doc/layout $(LEAVES)
+
+# Datasheet plots into doc/plots/ from a run folder of signoff (outside CI). The two-tone
+# plot needs the model's spectrum and a transistor two-tone spectrum, and fails without them.
+PLOTS ?= sp nf compression blocker two-tone
+PLOTS_RUN ?= build/signoff/lna
+PLOTS_RUN_NAME ?= whole run of signoff/lna.toml in $(PLOTS_RUN)
+NOISE_RUN ?= $(PLOTS_RUN)
+NOISE_RUN_NAME ?= $(PLOTS_RUN_NAME)
+MODEL_SPECTRUM ?= $(PLOTS_RUN)/spec/model/tt/cascade_spectrum.txt
+MODEL_NAME ?= bench model at tt, $(PLOTS_RUN_NAME)
+MODEL_NETLIST ?=
+TRANSISTOR_SPECTRUM ?=
+TRANSISTOR_NAME ?= transistor two-tone run at tt
+TRANSISTOR_NETLIST ?=
+plots: build/setup.stamp
+	$(PYTHON) doc/plots.py $(PLOTS) --out doc/plots \
+	  --run $(PLOTS_RUN) --run-name "$(PLOTS_RUN_NAME)" \
+	  --noise-run $(NOISE_RUN) --noise-run-name "$(NOISE_RUN_NAME)" \
+	  --model-spectrum "$(MODEL_SPECTRUM)" --model-name "$(MODEL_NAME)" --model-netlist "$(MODEL_NETLIST)" \
+	  --transistor-spectrum "$(TRANSISTOR_SPECTRUM)" --transistor-name "$(TRANSISTOR_NAME)" \
+	  --transistor-netlist "$(TRANSISTOR_NETLIST)"
+
+# The datasheet's tables of rows from the same run, written into doc/datasheet.rst
+tables: build/setup.stamp
+	$(PYTHON) doc/datasheet_tables.py $(PLOTS_RUN) --run-name "$(PLOTS_RUN_NAME)" --into doc/datasheet.rst
 
 test: build/setup.stamp
 	$(PYTHON) -m pytest -q tests

@@ -1,0 +1,148 @@
+import importlib.util
+import json
+
+import pytest
+
+from measure.table import MeasurementError
+
+from conftest import CASES, ROOT
+
+spec = importlib.util.spec_from_file_location("datasheet_tables", ROOT / "doc" / "datasheet_tables.py")
+tables = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(tables)
+
+CONFIG = str(CASES / "tables.toml")
+EXTRACTED = "* The cells\n* lna_stage1, extracted by the project\n* lna_stage1\n.subckt lna_stage1 a b\n.ends\n"
+SCHEMATIC = "* The cells\n* lna_stage1\n.subckt lna_stage1 a b\n.ends\n"
+
+VALUES = """row,where,value,unit,netlist
+s21,tt,14.78,dB,configured
+s21,ss_hot,13.91,dB,configured
+s21,ff_cold,16.21,dB,configured
+power_mismatch,tt sample 1,10.9,mW,configured
+power_mismatch,tt sample 2,11.36,mW,configured
+power_mismatch,tt sample 3,10.6,mW,configured
+ripple,tt,0.6133,dB,configured
+"""
+
+REPORT = {
+    "verdict": "OPEN",
+    "checks": {"spec": {
+        "items": [{"name": "s21", "status": "pass"}, {"name": "power_mismatch", "status": "pass"},
+                  {"name": "iip3", "status": "fail", "pending": "no model yet"}],
+        "notes": ["stretch row ripple, met: 0.6133 dB (at most 1) at tt"],
+    }},
+}
+
+
+def blocker_log(stress_device="m4_ds", stress=1.88, other="m2_ds", other_value=1.80):
+    return (f"stress_v = {stress}\nrecovery_db = 0.0002\ngain_before_db = 16.5\ngain_after_db = 16.5\n"
+            f"tone_dbm = -40\nburst_dbm = -0.0004\n{stress_device}_peak_v = {stress}\n"
+            f"{other}_peak_v = {other_value}\n")
+
+
+def make_run(folder, values=VALUES, report=REPORT, cells=EXTRACTED):
+    (folder / "spec").mkdir(parents=True)
+    (folder / "spec" / "values.csv").write_text(values)
+    (folder / "report.json").write_text(json.dumps(report))
+    places = {"sp": ["tt", "ss_hot", "ff_cold"], "tran": ["tt_sample_1", "tt_sample_2", "tt_sample_3"],
+              "blocker": ["tt", "ss_hot", "ff_cold"]}
+    for bench, corners in places.items():
+        for corner in corners:
+            target = folder / "spec" / bench / corner
+            target.mkdir(parents=True)
+            (target / "cells.spice").write_text(cells)
+            if bench == "blocker":
+                (target / "post.log").write_text(blocker_log())
+    return folder
+
+
+def table_lines(text):
+    """The cells of a list-table, a list of strings for each line of the table."""
+    lines, current = [], None
+    for line in text.splitlines():
+        if line.startswith("   * - "):
+            current = [line[7:]]
+            lines.append(current)
+        elif line.startswith("     -"):
+            current.append(line[7:])
+    return {cells[0]: cells for cells in lines}
+
+
+def test_rows_table_on_a_known_run(tmp_path):
+    run = make_run(tmp_path / "run")
+    config = tables.read_config(CONFIG)
+    text = tables.rows_table(run, "a test run", config)
+    assert "a test run (SIGNOFF OPEN)" in text
+    rows = table_lines(text)
+    assert rows["s21"] == ["s21", "S21, least in band", "at least 11 dB", "dB", "13.91", "14.78", "16.21",
+                           "3 corners", "extracted layout", "met"]
+    assert rows["power_mismatch"][4:10] == ["10.6", "", "11.36", "3 mismatch samples at tt", "extracted layout",
+                                            "met"]
+    assert rows["iip3"][4:] == ["", "", "", "", "model", "pending"]
+    assert rows["ripple"][2] == "at most 1 dB (stretch)"
+    assert rows["ripple"][-1] == "met (stretch)"
+
+
+def test_rows_table_least_and_greatest_in_either_order(tmp_path):
+    lines = VALUES.splitlines()
+    reordered = "\n".join([lines[0]] + lines[1:][::-1]) + "\n"
+    run = make_run(tmp_path / "run", values=reordered)
+    rows = table_lines(tables.rows_table(run, "a test run", tables.read_config(CONFIG)))
+    assert rows["s21"][4:7] == ["13.91", "14.78", "16.21"]
+    assert rows["power_mismatch"][4:7] == ["10.6", "", "11.36"]
+
+
+def test_rows_table_names_a_schematic_run(tmp_path):
+    run = make_run(tmp_path / "run", cells=SCHEMATIC)
+    rows = table_lines(tables.rows_table(run, "a test run", tables.read_config(CONFIG)))
+    assert rows["s21"][8] == "schematic"
+
+
+@pytest.mark.parametrize("change", ["no report", "row not reported", "met without a value", "garbled values"])
+def test_rows_table_refuses_a_broken_run(tmp_path, change):
+    report = json.loads(json.dumps(REPORT))
+    values = VALUES
+    if change == "row not reported":
+        report["checks"]["spec"]["items"] = report["checks"]["spec"]["items"][1:]
+    elif change == "met without a value":
+        report["checks"]["spec"]["items"][2] = {"name": "iip3", "status": "pass"}
+    elif change == "garbled values":
+        values = VALUES.replace("13.91", "13.9x")
+    run = make_run(tmp_path / "run", values=values, report=report)
+    if change == "no report":
+        (run / "report.json").unlink()
+    with pytest.raises(MeasurementError):
+        tables.rows_table(run, "a test run", tables.read_config(CONFIG))
+
+
+@pytest.mark.parametrize("first, second", [(("m4_ds", 1.88), ("m2_ds", 1.80)), (("m2_ds", 1.80), ("m4_ds", 1.88))])
+def test_blocker_table_names_the_worst_terminal_in_either_order(tmp_path, first, second):
+    run = make_run(tmp_path / "run")
+    log = blocker_log(first[0], first[1], second[0], second[1]).replace("stress_v = 1.8\n", "stress_v = 1.88\n")
+    (run / "spec" / "blocker" / "ss_hot" / "post.log").write_text(log)
+    rows = table_lines(tables.blocker_table(run, "a test run", tables.read_config(CONFIG)))
+    assert rows["ss_hot"][3] == "M4 drain-source"
+    assert rows["tt"][1:3] == ["0.0", "1.88"]
+
+
+def test_blocker_table_refuses_a_missing_log(tmp_path):
+    run = make_run(tmp_path / "run")
+    (run / "spec" / "blocker" / "ff_cold" / "post.log").unlink()
+    with pytest.raises(MeasurementError):
+        tables.blocker_table(run, "a test run", tables.read_config(CONFIG))
+
+
+def test_into_replaces_between_the_markers(tmp_path, capsys):
+    run = make_run(tmp_path / "run")
+    page = tmp_path / "page.rst"
+    page.write_text("Title\n=====\n\n.. table rows begins\n\nstale text\n\n.. table rows ends\n\nText.\n\n"
+                    ".. table blocker begins\n.. table blocker ends\n")
+    assert tables.main([str(run), "--run-name", "a test run", "--config", CONFIG, "--into", str(page)]) == 0
+    text = page.read_text()
+    assert "stale text" not in text
+    assert text.startswith("Title\n=====\n\n.. table rows begins\n\n.. list-table:: Rows")
+    assert "\nText.\n" in text and "Blocker bench" in text
+    page.write_text("Title\n=====\n\n.. table rows begins\n")
+    assert tables.main([str(run), "--run-name", "a test run", "--config", CONFIG, "--into", str(page)]) == 1
+    assert "table rows ends" in capsys.readouterr().err

@@ -1,0 +1,96 @@
+import importlib.util
+import shutil
+
+import matplotlib.image
+import pytest
+
+from conftest import CASES, ROOT
+
+spec = importlib.util.spec_from_file_location("plots", ROOT / "doc" / "plots.py")
+plots = importlib.util.module_from_spec(spec)
+spec.loader.exec_module(plots)
+
+CORNERS = ["tt", "ss_hot", "ss_cold", "ff_cold", "ff_hot"]
+CELLS = "* The cells of bench sp\n* lna_stage1, extracted by the project\n* lna_stage1\n.subckt lna_stage1 a b\n.ends\n"
+
+
+def check_picture(path):
+    assert path.is_file()
+    assert path.stat().st_size < 100_000
+    height, width = matplotlib.image.imread(path).shape[:2]
+    assert (width, height) == (600, 400)
+
+
+def fake_run(folder, bench, source, names):
+    """A run folder holding one deck's output at every corner, as signoff lays it out."""
+    for corner in CORNERS:
+        target = folder / "spec" / bench / corner
+        target.mkdir(parents=True)
+        for name in names:
+            shutil.copy(source / name, target / name)
+        (target / "cells.spice").write_text(CELLS)
+
+
+def test_sp_and_nf_plots_from_a_run(run_case, tmp_path):
+    attenuator = run_case("attenuator_sp.sp")
+    run = tmp_path / "run"
+    fake_run(run, "sp", attenuator, ["sp_wide.txt", "sp_band.txt"])
+    noise = run_case("attenuator_noise.sp")
+    fake_run(run, "noise", noise, ["noise.txt"])
+    out = tmp_path / "plots"
+    assert plots.main(["--run", str(run), "--run-name", "a test run", "--out", str(out), "sp", "nf"]) == 0
+    for name in ("s21", "s11", "s22", "nf"):
+        check_picture(out / f"{name}.png")
+
+
+def test_a_plot_fails_when_a_corner_is_missing(run_case, tmp_path, capsys):
+    attenuator = run_case("attenuator_sp.sp")
+    run = tmp_path / "run"
+    fake_run(run, "sp", attenuator, ["sp_wide.txt", "sp_band.txt"])
+    shutil.rmtree(run / "spec" / "sp" / "ff_hot")
+    out = tmp_path / "plots"
+    assert plots.main(["--run", str(run), "--run-name", "a test run", "--out", str(out), "sp"]) == 1
+    assert "ff_hot" in capsys.readouterr().err
+    assert not out.exists()
+
+
+def test_a_plot_fails_without_its_run(tmp_path, capsys):
+    assert plots.main(["--out", str(tmp_path), "compression"]) == 1
+    assert "--run" in capsys.readouterr().err
+    assert plots.main(["--run", str(tmp_path), "--run-name", "none", "--out", str(tmp_path), "blocker"]) == 1
+    assert "no such run folder" in capsys.readouterr().err
+
+
+def two_tone_inputs(tmp_path):
+    model = tmp_path / "model" / "cascade_spectrum.txt"
+    transistors = tmp_path / "two_tone" / "spectrum.txt"
+    for path in (model, transistors):
+        path.parent.mkdir()
+        shutil.copy(CASES / "two_tone_spectrum.txt", path)
+    (transistors.parent / "cells.spice").write_text(CELLS)
+    return ["--model-spectrum", str(model), "--model-name", "a model run", "--model-netlist", "extracted layout",
+            "--transistor-spectrum", str(transistors), "--transistor-name", "a transistor run"]
+
+
+def test_two_tone_plot(tmp_path):
+    out = tmp_path / "plots"
+    assert plots.main(two_tone_inputs(tmp_path) + ["--out", str(out), "two-tone"]) == 0
+    check_picture(out / "two_tone.png")
+
+
+@pytest.mark.parametrize("change", ["no model file", "no transistor netlist", "no model name", "garbled"])
+def test_two_tone_plot_fails_plainly(tmp_path, capsys, change):
+    options = two_tone_inputs(tmp_path)
+    if change == "no model file":
+        (tmp_path / "model" / "cascade_spectrum.txt").unlink()
+    elif change == "no transistor netlist":
+        (tmp_path / "two_tone" / "cells.spice").unlink()
+    elif change == "no model name":
+        index = options.index("--model-name")
+        del options[index:index + 2]
+    else:
+        (tmp_path / "two_tone" / "spectrum.txt").write_text("frequency_hz output_dbm\n2.44e9 -20\n2.45e9 y\n")
+    out = tmp_path / "plots"
+    assert plots.main(options + ["--out", str(out), "two-tone"]) == 1
+    assert capsys.readouterr().err.startswith("doc/plots.py: ")
+    assert not (out / "two_tone.png").exists()
