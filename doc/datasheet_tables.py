@@ -30,16 +30,21 @@ def decibels(value):
     return "0.0" if text == "-0.0" else text
 
 
+def escaped(text):
+    """Text with RST's inline markup characters escaped, such as the bars of |Delta|."""
+    return re.sub(r"([\\|*`])", r"\\\1", str(text))
+
+
 def list_table(title, header, rows, widths=None):
-    lines = [f".. list-table:: {title}", "   :header-rows: 1"]
+    lines = [f".. list-table:: {escaped(title)}", "   :header-rows: 1"]
     if widths:
         lines.append(f"   :widths: {' '.join(str(width) for width in widths)}")
     lines.append("")
     for row in [header] + rows:
         if len(row) != len(header):
             raise MeasurementError(f"table {title}: a line of {len(row)} cells under {len(header)} headings")
-        lines.append(f"   * - {row[0]}")
-        lines.extend(f"     - {cell}" for cell in row[1:])
+        lines.append(f"   * - {escaped(row[0])}")
+        lines.extend(f"     - {escaped(cell)}" for cell in row[1:])
     return "\n".join(line.rstrip() for line in lines) + "\n"
 
 

@@ -146,3 +146,16 @@ def test_into_replaces_between_the_markers(tmp_path, capsys):
     page.write_text("Title\n=====\n\n.. table rows begins\n")
     assert tables.main([str(run), "--run-name", "a test run", "--config", CONFIG, "--into", str(page)]) == 1
     assert "table rows ends" in capsys.readouterr().err
+
+
+def test_markup_is_escaped():
+    assert tables.escaped("Rollett |Delta|, greatest") == "Rollett \\|Delta\\|, greatest"
+    assert tables.escaped("a*b `c`") == "a\\*b \\`c\\`"
+
+
+def test_the_datasheet_parses():
+    import docutils.core
+
+    source = (ROOT / "doc" / "datasheet.rst").read_text()
+    docutils.core.publish_doctree(source, source_path=str(ROOT / "doc" / "datasheet.rst"),
+                                  settings_overrides={"halt_level": 2, "report_level": 5})
