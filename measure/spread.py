@@ -5,15 +5,12 @@ Sigma is the sample standard deviation (n - 1), as signoff prints it. Given SAMP
 every corner must hold exactly that many samples, numbered 1 to SAMPLES.
 """
 
-import csv
 import math
 import re
 import sys
-from pathlib import Path
 
-from .table import MeasurementError
+from .table import MeasurementError, read_values
 
-HEADER = ["row", "where", "value", "unit", "netlist"]
 LEAST_SAMPLES = 10
 
 _SAMPLE = re.compile(r"^(\S+) sample (\d+)$")
@@ -25,40 +22,21 @@ def read_samples(path, row):
 
     Lines of the row without a sample number are the nominal runs and are left out.
     """
-    path = Path(path)
-    if not path.is_file():
-        raise MeasurementError(f"{path}: no such file")
-    lines = list(csv.reader(path.read_text().splitlines()))
-    if not lines or lines[0] != HEADER:
-        raise MeasurementError(f"{path}: header is not {','.join(HEADER)}")
-
     samples = {}
     units = set()
     netlists = set()
-    for number, fields in enumerate(lines[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(HEADER):
-            raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(HEADER)}")
-        name, where, text, unit, netlist = fields
+    for name, where, value, unit, netlist in read_values(path):
         if name != row:
             continue
-
-        try:
-            value = float(text)
-        except ValueError:
-            raise MeasurementError(f"{path}:{number}: not a number: {text[:40]}") from None
-        if not math.isfinite(value):
-            raise MeasurementError(f"{path}:{number}: {value} is not finite")
 
         match = _SAMPLE.match(where)
         if not match:
             if _NOMINAL.match(where):
                 continue
-            raise MeasurementError(f"{path}:{number}: can't read the place '{where}'")
+            raise MeasurementError(f"{path}: can't read the place '{where}' of row {row}")
         corner, sample = match.group(1), int(match.group(2))
         if sample in samples.setdefault(corner, {}):
-            raise MeasurementError(f"{path}:{number}: {corner} sample {sample} appears twice")
+            raise MeasurementError(f"{path}: {corner} sample {sample} of row {row} appears twice")
         samples[corner][sample] = value
         units.add(unit)
         netlists.add(netlist)

@@ -16,11 +16,13 @@ VALUES_HEADER = ["row", "where", "value", "unit", "netlist"]
 NETLISTS = {"schematic": "schematic", "configured": "extracted"}
 
 
-def read_table(path, required=()):
+def read_table(path, required=(), real=False):
     """Read a wrdata file written with wr_singlescale and wr_vecnames.
 
     A complex vector takes two columns under one name (real, imaginary) and
     comes back as one complex array. Names are returned in lower case.
+    With real=True every vector is real, and a name written twice must repeat
+    its column, as the scale does when a deck writes 'all'.
     """
     path = Path(path)
     if not path.is_file():
@@ -43,6 +45,15 @@ def read_table(path, required=()):
     if not np.all(np.isfinite(data)):
         raise MeasurementError(f"{path}: NaN or infinite values")
 
+    columns = real_columns(path, names, data) if real else complex_columns(names, data)
+
+    missing = [name for name in required if name.lower() not in columns]
+    if missing:
+        raise MeasurementError(f"{path}: missing vectors {', '.join(missing)}")
+    return columns
+
+
+def complex_columns(names, data):
     columns = {}
     index = 0
     while index < len(names):
@@ -53,10 +64,15 @@ def read_table(path, required=()):
         else:
             columns[name] = data[:, index]
             index += 1
+    return columns
 
-    missing = [name for name in required if name.lower() not in columns]
-    if missing:
-        raise MeasurementError(f"{path}: missing vectors {', '.join(missing)}")
+
+def real_columns(path, names, data):
+    columns = {}
+    for index, name in enumerate(names):
+        if name in columns and not np.array_equal(columns[name], data[:, index]):
+            raise MeasurementError(f"{path}: two different columns named {name}")
+        columns[name] = data[:, index]
     return columns
 
 
@@ -90,25 +106,39 @@ def read_assignments(path):
     return values
 
 
-def read_places(path):
-    """The places and netlists that a run's spec/values.csv names, as {where: netlist}."""
+def read_values(path):
+    """Lines of a run's spec/values.csv as (row, where, value, unit, netlist)."""
     path = Path(path)
     if not path.is_file():
         raise MeasurementError(f"{path}: no such file")
     lines = list(csv.reader(path.read_text().splitlines()))
     if not lines or lines[0] != VALUES_HEADER:
         raise MeasurementError(f"{path}: header is not {','.join(VALUES_HEADER)}")
-    places = {}
+    values = []
     for number, fields in enumerate(lines[1:], start=2):
         if not fields:
             continue
         if len(fields) != len(VALUES_HEADER):
             raise MeasurementError(f"{path}:{number}: {len(fields)} fields, header has {len(VALUES_HEADER)}")
-        _, where, _, _, netlist = fields
+        row, where, text, unit, netlist = fields
+        try:
+            value = float(text)
+        except ValueError:
+            raise MeasurementError(f"{path}:{number}: not a number: {text[:40]}") from None
+        if not np.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: {value} is not finite")
+        values.append((row, where, value, unit, netlist))
+    if not values:
+        raise MeasurementError(f"{path}: no values")
+    return values
+
+
+def read_places(path):
+    """The places and netlists that a run's spec/values.csv names, as {where: netlist}."""
+    places = {}
+    for _, where, _, _, netlist in read_values(path):
         if netlist not in NETLISTS:
-            raise MeasurementError(f"{path}:{number}: unknown netlist '{netlist}'")
+            raise MeasurementError(f"{path}: unknown netlist '{netlist}' at {where}")
         if places.setdefault(where, netlist) != netlist:
-            raise MeasurementError(f"{path}:{number}: {where} mixes netlists")
-    if not places:
-        raise MeasurementError(f"{path}: no rows")
+            raise MeasurementError(f"{path}: {where} mixes netlists")
     return places
