@@ -1,0 +1,1 @@
+"""Behavioural model of the LNA: stage cubics, their cascade and a two-tone reading."""
