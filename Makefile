@@ -8,7 +8,7 @@ BENCHES := sp noise p1db tran loop blocker model
 
 LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
 
-.PHONY: all typical test gds extract fingers pictures plots tables signoff crossings mismatch parasitics touchstone clean $(BENCHES)
+.PHONY: all typical test gds extract fingers pictures plots tables signoff crossings mismatch parasitics touchstone two-tone clean $(BENCHES)
 
 all: typical
 
@@ -89,11 +89,12 @@ mismatch: build/setup.stamp extract
 	echo; $(PYTHON) -m measure.spread build/signoff/lna.sim.tran/spec/values.csv power_mismatch $(MISMATCH_SAMPLES) \
 	&& exit $$status
 
-# At tt on the schematic leaves no parasitic model, each model alone and all of them, then
-# all of them on the extracted leaves (a design run, not in CI). signoff sim exits non-zero
+# At tt on the schematic leaves no parasitic model, each model alone, all of them, and all
+# of them with gnd_in and gnd on one downbond, then all of them on the extracted leaves
+# (a design run, not in CI). signoff sim exits non-zero
 # when a case misses a row (the bond alone misses supply_z), so the table gives the verdict
 # and fails on any missing run or figure.
-PARASITIC_CASES := none pads returns bond esl bias_lines all all_extracted
+PARASITIC_CASES := none pads returns bond esl bias_lines all shared_return all_extracted
 parasitics: build/setup.stamp extract
 	@mkdir -p build/parasitics; for case in $(PARASITIC_CASES); do \
 	  at=$$($(PYTHON) -m measure.parasitics options $$case) || exit 1; \
@@ -102,6 +103,13 @@ parasitics: build/setup.stamp extract
 	    > build/parasitics/$$case.log 2>&1 || echo "$$case: signoff sim exited $$?, see build/parasitics/$$case.log"; \
 	done
 	$(PYTHON) -m measure.parasitics table build/parasitics build/parasitics.csv
+
+# Transistor two-tone run at 2.439 and 2.441 GHz, -35 and -34 dBm a tone, at tt and
+# ss_cold on the extracted leaves, to check the model's IIP3 (outside CI)
+two-tone: build/setup.stamp extract
+	$(SIGNOFF) sim benches/two_tone.toml two_tone --corner tt,ss_cold --samples 0 -j 2 --out build/two_tone
+	@cat build/two_tone/spec/table.md
+	@grep -h "iip3\|slope" build/two_tone/spec/two_tone/*/post.log
 
 # S-parameters from 0.1 to 10 GHz at the five corners on the extracted leaves, as Touchstone files
 TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot

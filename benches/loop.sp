@@ -3,7 +3,13 @@ LNA stage-2 loop gain, broken at the stage-2 input by double injection, and the 
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd 0 0 iref d1 in2 core lna_open
+Xlna rf_in rf_out vdd pins pins iref d1 in2 core lna_open
+
+* Board ground. shared_return = 1 bonds gnd_in to gnd ahead of one downbond, with the
+* returns inside at scale 0, to show what the split returns are worth.
+.param shared_return=0
+Xboard pins 0 ground_return scale={shared_return}
+
 Rsrc rf_in 0 50
 Rload rf_out 0 50
 

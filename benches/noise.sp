@@ -3,7 +3,12 @@ LNA noise figure from 2.0 to 2.9 GHz, 290 K source
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd 0 0 iref lna
+Xlna rf_in rf_out vdd pins pins iref lna
+
+* Board ground. shared_return = 1 bonds gnd_in to gnd ahead of one downbond, with the
+* returns inside at scale 0, to show what the split returns are worth.
+.param shared_return=0
+Xboard pins 0 ground_return scale={shared_return}
 
 * Source and load
 Vsrc emf 0 dc 0 ac 1

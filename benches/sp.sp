@@ -3,7 +3,12 @@ LNA S-parameters, 0.1 to 10 GHz and across the band
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd 0 0 iref lna
+Xlna rf_in rf_out vdd pins pins iref lna
+
+* Board ground. shared_return = 1 bonds gnd_in to gnd ahead of one downbond, with the
+* returns inside at scale 0, to show what the split returns are worth.
+.param shared_return=0
+Xboard pins 0 ground_return scale={shared_return}
 
 * 50 ohm ports
 V1 rf_in 0 dc 0 ac 1 portnum 1 z0 50

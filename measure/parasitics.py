@@ -11,6 +11,9 @@ from pathlib import Path
 from .table import NETLISTS, MeasurementError, read_assignments, read_places
 
 SCALES = ("pad_scale", "return_scale", "bond_scale", "esl_scale", "bias_line_scale")
+# shared_return of the sp, noise and loop benches bonds gnd_in to gnd ahead of one downbond
+PARAMETERS = SCALES + ("shared_return",)
+SHARED = ("pad_scale", "bond_scale", "esl_scale", "bias_line_scale", "shared_return")
 
 # name, models present, leaves
 CASES = (
@@ -21,6 +24,7 @@ CASES = (
     ("esl", ("esl_scale",), "schematic"),
     ("bias_lines", ("bias_line_scale",), "schematic"),
     ("all", SCALES, "schematic"),
+    ("shared_return", SHARED, "schematic"),
     ("all_extracted", SCALES, "extracted"),
 )
 
@@ -29,6 +33,7 @@ FIGURES = (
     ("sp", "s21_peak_ghz", "S21 peak (GHz)"),
     ("sp", "s11_dip_ghz", "S11 dip (GHz)"),
     ("sp", "s21_2g44_db", "S21 at 2.44 GHz (dB)"),
+    ("sp", "s12_max_db", "S12 in band (dB)"),
     ("noise", "nf_db", "NF at 2.44 GHz (dB)"),
     ("sp", "k_min", "Least K, 0.1 to 10 GHz"),
     ("loop", "supply_z_band_max_ohm", "Greatest supply Z in band (ohm)"),
@@ -36,7 +41,7 @@ FIGURES = (
 
 
 def case_scales(models):
-    return {name: (1 if name in models else 0) for name in SCALES}
+    return {name: (1 if name in models else 0) for name in PARAMETERS}
 
 
 def options(name):
@@ -97,7 +102,7 @@ def read_cases(runs):
 
 
 def columns():
-    return ["case", "netlist", "run", *SCALES, *(figure for _, figure, _ in FIGURES)]
+    return ["case", "netlist", "run", *PARAMETERS, *(figure for _, figure, _ in FIGURES)]
 
 
 def write_csv(rows, path):

@@ -11,6 +11,8 @@ from pathlib import Path
 
 import numpy as np
 
+from model import twotone
+
 from . import rf
 from .table import MeasurementError, read_assignments, read_table
 
@@ -305,6 +307,49 @@ def loop_figures(folder, low=2.40e9, high=2.48e9, centre=2.44e9):
     }
 
 
+TWO_TONE_RECORD_S = 1e-6
+# wrdata prints ten digits, so a linearized time step reads uneven by up to about 1e-4
+TWO_TONE_STEP_SLACK = 1e-3
+
+
+def last_record(time, signals, duration=TWO_TONE_RECORD_S):
+    """The last `duration` of a linearized transient on an exact time grid."""
+    step = np.diff(time)
+    if step.size < 16 or np.any(step <= 0):
+        raise MeasurementError("two-tone: time does not rise")
+    mean = (time[-1] - time[0]) / (time.size - 1)
+    if np.ptp(step) > TWO_TONE_STEP_SLACK * mean:
+        raise MeasurementError("two-tone: the record was not linearized onto one time step")
+    count = int(round(duration / mean))
+    if abs(duration / mean - count) > 0.01 or count >= time.size:
+        raise MeasurementError(f"two-tone: the run holds no whole {duration:.3g} s record")
+    grid = np.arange(count) * (duration / count)
+    return grid, [signal[-count:] for signal in signals]
+
+
+def two_tone_figures(folder):
+    readings = []
+    for level in ("low", "high"):
+        wave = read_table(folder / f"two_tone_{level}.txt", ("time", "out", "source"))
+        time, (out, source) = last_record(wave["time"], (wave["out"], wave["source"]))
+        readings.append(twotone.read_two_tone(time, source, out))
+        if level == "low":
+            frequency, power = twotone.spectrum_lines(time, out, 2.427e9, 2.453e9)
+    low, high = readings
+    twotone.check_slopes(low, high)
+    step = high.input_dbm - low.input_dbm
+    lines = ["frequency_hz output_dbm"] + [f"{f:.9e} {p:.4f}" for f, p in zip(frequency, power)]
+    (folder / "spectrum.txt").write_text("\n".join(lines) + "\n")
+    return {
+        "iip3_dbm": low.iip3_dbm,
+        "iip3_high_dbm": high.iip3_dbm,
+        "tone_dbm": low.input_dbm,
+        "gain_db": low.fundamental_dbm[0] - low.input_dbm,
+        "im3_slope": min((h - l) / step for h, l in zip(high.im3_dbm, low.im3_dbm)),
+        "im3_asymmetry_db": abs(low.im3_dbm[1] - low.im3_dbm[0]),
+    }
+
+
 BENCHES = {
     "sp": sp_figures,
     "noise": noise_figures,
@@ -312,6 +357,7 @@ BENCHES = {
     "tran": tran_figures,
     "loop": loop_figures,
     "blocker": blocker_figures,
+    "two_tone": two_tone_figures,
 }
 
 

@@ -20,7 +20,7 @@ def known_rows():
 def write_runs(runs, rows):
     """Run folders as signoff sim leaves them, with the figures of each row."""
     for row in rows:
-        where = "tt " + " ".join(f"{name}={float(row[name])}" for name in sorted(parasitics.SCALES))
+        where = "tt " + " ".join(f"{name}={float(row[name])}" for name in sorted(parasitics.PARAMETERS))
         spec = runs / row["case"] / "spec"
         spec.mkdir(parents=True)
         netlist = SIGNOFF_NETLIST[row["netlist"]]
@@ -31,6 +31,7 @@ def write_runs(runs, rows):
         logs = {
             "sp": ["s21_min_db = 15.0", f"s21_peak_ghz = {row['s21_peak_ghz']}",
                    f"s11_dip_ghz = {row['s11_dip_ghz']}", f"s21_2g44_db = {row['s21_2g44_db']}",
+                   f"s12_max_db = {row['s12_max_db']}",
                    f"k_min = {row['k_min']}"],
             "noise": [f"nf_db = {row['nf_db']}", "noise_share_rsrc_pct = 55"],
             "loop": [f"supply_z_band_max_ohm = {row['supply_z_band_max_ohm']}", "loop_gain = 0.009"],
@@ -64,14 +65,14 @@ def test_known_runs_give_known_rows(runs, tmp_path, capsys):
     for got, expected in zip(written, known):
         assert got["run"] == str(runs / expected["case"])
         assert got["netlist"] == expected["netlist"]
-        for name in parasitics.SCALES:
+        for name in parasitics.PARAMETERS:
             assert got[name] == expected[name]
         for _, figure, _ in parasitics.FIGURES:
             assert float(got[figure]) == pytest.approx(float(expected[figure]), rel=1e-9)
 
     text = capsys.readouterr().out
-    assert "| returns | schematic | 2.483 | 2.633 | 15.53 | 2.463 | 403 | 3e-06 |" in text
-    assert "| all_extracted | extracted | 2.368 | 2.428 | 15.18 | 2.608 | 192.5 | 0.1928 |" in text
+    assert "| returns | schematic | 2.483 | 2.633 | 15.53 | -80.1 | 2.463 | 403 | 3e-06 |" in text
+    assert "| all_extracted | extracted | 2.368 | 2.428 | 15.18 | -75.4 | 2.608 | 192.5 | 0.1928 |" in text
 
 
 def test_header_names_every_figure_once():
@@ -83,11 +84,17 @@ def test_header_names_every_figure_once():
 
 def test_options_set_every_scale():
     assert parasitics.options("none") == (
-        "--at pad_scale=0 --at return_scale=0 --at bond_scale=0 --at esl_scale=0 --at bias_line_scale=0 --schematic")
+        "--at pad_scale=0 --at return_scale=0 --at bond_scale=0 --at esl_scale=0 --at bias_line_scale=0"
+        " --at shared_return=0 --schematic")
     assert parasitics.options("bond") == (
-        "--at pad_scale=0 --at return_scale=0 --at bond_scale=1 --at esl_scale=0 --at bias_line_scale=0 --schematic")
+        "--at pad_scale=0 --at return_scale=0 --at bond_scale=1 --at esl_scale=0 --at bias_line_scale=0"
+        " --at shared_return=0 --schematic")
+    assert parasitics.options("shared_return") == (
+        "--at pad_scale=1 --at return_scale=0 --at bond_scale=1 --at esl_scale=1 --at bias_line_scale=1"
+        " --at shared_return=1 --schematic")
     assert parasitics.options("all_extracted") == (
-        "--at pad_scale=1 --at return_scale=1 --at bond_scale=1 --at esl_scale=1 --at bias_line_scale=1")
+        "--at pad_scale=1 --at return_scale=1 --at bond_scale=1 --at esl_scale=1 --at bias_line_scale=1"
+        " --at shared_return=0")
     with pytest.raises(MeasurementError):
         parasitics.options("pad")
 
