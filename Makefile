@@ -57,8 +57,8 @@ NOISE_RUN_NAME ?= $(PLOTS_RUN_NAME)
 MODEL_SPECTRUM ?= $(PLOTS_RUN)/spec/model/tt/cascade_spectrum.txt
 MODEL_NAME ?= bench model at tt, $(PLOTS_RUN_NAME)
 MODEL_NETLIST ?=
-TRANSISTOR_SPECTRUM ?=
-TRANSISTOR_NAME ?= transistor two-tone run at tt
+TRANSISTOR_SPECTRUM ?= build/two_tone/spec/two_tone/tt/spectrum.txt
+TRANSISTOR_NAME ?= make two-tone at tt, -35 dBm a tone
 TRANSISTOR_NETLIST ?=
 plots: build/setup.stamp
 	$(PYTHON) doc/plots.py $(PLOTS) --out doc/plots \
@@ -69,8 +69,10 @@ plots: build/setup.stamp
 	  --transistor-netlist "$(TRANSISTOR_NETLIST)"
 
 # The datasheet's tables of rows from the same run, written into doc/datasheet.rst
+PARASITICS_CSV ?= build/parasitics.csv
 tables: build/setup.stamp
-	$(PYTHON) doc/datasheet_tables.py $(PLOTS_RUN) --run-name "$(PLOTS_RUN_NAME)" --into doc/datasheet.rst
+	$(PYTHON) doc/datasheet_tables.py $(PLOTS_RUN) --run-name "$(PLOTS_RUN_NAME)" --into doc/datasheet.rst \
+	  --parasitics $(PARASITICS_CSV) --parasitics-name "make parasitics, tt"
 
 test: build/setup.stamp
 	$(PYTHON) -m pytest -q tests
@@ -109,7 +111,7 @@ parasitics: build/setup.stamp extract
 two-tone: build/setup.stamp extract
 	$(SIGNOFF) sim benches/two_tone.toml two_tone --corner tt,ss_cold --samples 0 -j 2 --out build/two_tone
 	@cat build/two_tone/spec/table.md
-	@grep -h "iip3\|slope" build/two_tone/spec/two_tone/*/post.log
+	@grep "iip3\|slope" build/two_tone/spec/two_tone/*/post.log
 
 # S-parameters from 0.1 to 10 GHz at the five corners on the extracted leaves, as Touchstone files
 TOUCHSTONE_CORNERS := tt,ss_hot,ss_cold,ff_cold,ff_hot

@@ -6,6 +6,7 @@ Prints the tables as RST, or with --into replaces each between its markers in FI
 """
 
 import argparse
+import csv
 import json
 import re
 import sys
@@ -91,12 +92,11 @@ def limit_text(spec):
 
 def row_source(run, spec, places):
     bench = spec["figure"].split(".")[0]
-    if bench == "model":
-        return "model"
     sources = {netlist_source(bench_folder(run, bench, folder_of(where))) for where in places}
     if len(sources) != 1:
         raise MeasurementError(f"row {spec['name']}: its values come from different netlists")
-    return sources.pop()
+    source = sources.pop()
+    return f"model of the {source}" if bench == "model" else source
 
 
 def rows_table(run, run_name, config):
@@ -163,7 +163,64 @@ def blocker_table(run, run_name, config):
     return list_table(title, header, lines)
 
 
-TABLES = {"rows": rows_table, "blocker": blocker_table}
+MODEL_FIGURES = ("iip3_dbm", "gain_db", "transistor_gain_db", "gain_error_db", "nf_db", "stage1_one_db_dbm",
+                 "stage1_fit_low_dbm", "stage2_one_db_v", "stage2_fit_low_v")
+
+
+def model_table(run, run_name, config):
+    lines = []
+    sources = set()
+    for corner in [corner["name"] for corner in config["corner"]]:
+        folder = bench_folder(run, "model", corner)
+        figures = read_assignments(folder / "model_figures.txt")
+        missing = [name for name in MODEL_FIGURES if name not in figures]
+        if missing:
+            raise MeasurementError(f"{folder}/model_figures.txt: no {', '.join(missing)}")
+        sources.add(netlist_source(folder))
+        lines.append([corner, fmt(figures["iip3_dbm"]), fmt(figures["gain_db"]), fmt(figures["transistor_gain_db"]),
+                      fmt(figures["gain_error_db"]), fmt(figures["nf_db"]),
+                      f"{figures['stage1_fit_low_dbm']:.1f} to {figures['stage1_one_db_dbm']:.1f}",
+                      f"{1e3 * figures['stage2_fit_low_v']:.0f} to {1e3 * figures['stage2_one_db_v']:.0f}"])
+    if len(sources) != 1:
+        raise MeasurementError(f"{run}: the model bench ran on different netlists")
+    title = f"Bench model, {run_name} (model of the {sources.pop()})"
+    header = ["Corner", "IIP3 (dBm)", "Model S21 at 2.44 GHz (dB)", "Transistor S21 at 2.44 GHz (dB)",
+              "Gain error (dB)", "Model NF (dB)", "Stage 1 fit, source (dBm)", "Stage 2 fit, in2 (mV peak)"]
+    return list_table(title, header, lines)
+
+
+CASE_NAMES = {"none": "none", "pads": "pads", "returns": "ground returns", "bond": "supply bond",
+              "esl": "bypass ESL", "bias_lines": "bias lines", "all": "all",
+              "shared_return": "all, gnd_in on the core's downbond", "all_extracted": "all, extracted leaves"}
+CASE_FIGURES = ("s21_peak_ghz", "s11_dip_ghz", "s21_2g44_db", "s12_max_db", "nf_db", "k_min",
+                "supply_z_band_max_ohm")
+
+
+def parasitic_table(path, run_name):
+    """The table of make parasitics, from the CSV that it writes."""
+    path = Path(path)
+    if not path.is_file():
+        raise MeasurementError(f"{path}: no such file")
+    with path.open(newline="") as handle:
+        rows = list(csv.DictReader(handle))
+    if [row.get("case") for row in rows] != list(CASE_NAMES):
+        raise MeasurementError(f"{path}: the cases are not {', '.join(CASE_NAMES)}")
+    lines = []
+    for row in rows:
+        try:
+            figures = [float(row[name]) for name in CASE_FIGURES]
+        except (KeyError, TypeError, ValueError):
+            raise MeasurementError(f"{path}: case {row['case']} lacks a figure") from None
+        supply = "ideal supply" if row["bond_scale"] == "0" else f"{figures[6]:.3f}"
+        lines.append([CASE_NAMES[row["case"]], row["netlist"], f"{figures[0]:.3f}", f"{figures[1]:.3f}",
+                      f"{figures[2]:.2f}", f"{figures[3]:.1f}", f"{figures[4]:.2f}", f"{figures[5]:.0f}", supply])
+    title = f"What each parasitic model moved at tt, {run_name}"
+    header = ["Parasitic models present", "Leaves", "S21 peak (GHz)", "S11 dip (GHz)", "S21 at 2.44 GHz (dB)",
+              "S12 in band (dB)", "NF (dB)", "Least K", "Greatest abs(Z) vdd_core to gnd in band (ohm)"]
+    return list_table(title, header, lines)
+
+
+TABLES = {"rows": rows_table, "blocker": blocker_table, "model": model_table}
 
 
 def replace_between(text, key, table, path):
@@ -181,10 +238,14 @@ def main(argv):
     parser.add_argument("--run-name", required=True, help="what made that run, for the titles")
     parser.add_argument("--config", default="signoff/lna.toml")
     parser.add_argument("--into", type=Path, help="an RST file with the tables' markers")
+    parser.add_argument("--parasitics", type=Path, help="the CSV of make parasitics, for its table")
+    parser.add_argument("--parasitics-name", default="make parasitics", help="what made that CSV")
     options = parser.parse_args(argv)
     try:
         config = read_config(options.config)
         tables = {key: make(options.run, options.run_name, config) for key, make in TABLES.items()}
+        if options.parasitics:
+            tables["parasitics"] = parasitic_table(options.parasitics, options.parasitics_name)
         if options.into:
             text = options.into.read_text()
             for key, table in tables.items():

@@ -6,7 +6,8 @@ fix. Figures named here come from the block harnesses or from ``signoff sim`` at
 the corner given, on the schematic. The entries from "Devices overstressed by a
 0 dBm blocker" on belong to the circuit changes made before layout, and those from
 "What extraction moved" on to the drawn leaves, with figures from the extracted
-netlists.
+netlists, and those from "Two-tone spurs from a 10 ps time step" on to the model,
+the parasitic sweep and the datasheet, also on the extracted netlists unless named.
 
 Noise figure read 0.4 dB low
 ----------------------------
@@ -639,3 +640,46 @@ and mult) gives a mean of 10.89 mW, a sigma of 0.257 mW, mean + 3 sigma of 11.66
 and a greatest of 11.42 mW (sample 33), against 0.229 mW and 11.58 mW on the
 schematic. The worst of the ten locked samples in the whole run is 11.36 mW.
 
+Two-tone spurs from a 10 ps time step
+-------------------------------------
+
+The first transistor two-tone runs (``benches/two_tone.sp`` at tt, 2.439 and
+2.441 GHz) held the time step at 10 ps. At -40 dBm a tone IM5 and IM7 came out as
+strong as IM3, near -85 dBm, and at -35 dBm IM3 rose 3.7 dB per dB, so IIP3 read
+-9.1 dBm at one level and -9.5 dBm 1 dB higher. The lines sat at every 2 MHz product
+whatever the level, which is integration error modulated by the 2 MHz envelope, not
+the circuit. At 2 ps IM5 falls to -130 dBm, IM3 rises 3.04 dB per dB at -35 dBm, and
+IIP3 reads -9.92 dBm at tt and -10.78 dBm at ss_cold. Each level takes about 3 min.
+This is also the accuracy limit that the note on the two-tone level met at -40 dBm.
+
+Zero resistors in the parasitic models
+--------------------------------------
+
+At scale 0 the series resistors of the pad, bond, return and bias-line models were
+0 ohm, which ngspice raises to 1e-12 ohm. That conductance swamps its nodes and put
+about 0.1 % into a 50 ohm divider, and the sweep's case with the pads removed read S11
+at -20 dB and K at 75. At scale 0 each series resistor is now 1 uohm. Zero inductors
+and capacitors were already exact shorts and opens, and the nominal netlist is
+unchanged.
+
+Model IIP3 moved by the stage-2 sweep grid
+------------------------------------------
+
+Moving only the starting level of the model's stage-2 sweep moved IIP3 at ff_cold from
+-11.15 to -10.85 dBm. The fit ends at stage 2's interpolated 1 dB point and spans
+20 dB below it, and a clipping stage is no cubic, so where the 1 dB steps fall within
+that span shifts a3. The grid is now fixed (from 7.9 mV at in2 in 1 dB steps), so the
+figure repeats, and it stays 2.2 dB above the -13 dBm limit. Half-dB steps would
+halve the sensitivity at about 15 s a corner.
+
+Planted fault of the model
+--------------------------
+
+The fault meant to move a model figure first left half of Rs2's units out. The units
+sit in parallel, so that doubles Rs2 and improves IIP3, and no row fails. The planted
+fault now draws every unit at the next wider res_high_po width (2.85 um), which halves
+Rs2 in the schematic and the layout alike. IIP3 then falls to -13.48 dBm at ff_cold,
+and the other corners stay between -11.8 and -12.8 dBm. The wider array had to grow to
+the left, away from the clamp's lead, and the ground fill beside the bypass bank had to
+reach C2's plate, so that the faulty leaf still passes DRC and LVS and the row, not the
+layout check, catches it.

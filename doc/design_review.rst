@@ -29,7 +29,9 @@ names another run.
        ``loop`` bench's rows loop (in-band loop gain below 0.1, at most 0.012)
        and supply_z (vdd_core to gnd at most 0.3 ohm in band, at most 0.28 ohm)
        at every corner; the planted fault fault_bypass, which fails supply_z;
-       the parasitic sweep (third release).
+       ``make parasitics``, which prints vdd_core to gnd for each parasitic model
+       (0.44 ohm with the bond alone, 0.21 ohm with every model, schematic leaves
+       at tt).
    * - R2
      - serious
      - The output current returned through the 0.3 nH ground that is also most of
@@ -37,9 +39,11 @@ names another run.
        loop, S12 was -29 dB and K fell to 0.93.
      - M1's degeneration returns through its own port gnd_in and its own return
        model. Stage 2, the tap and every bypass return through gnd.
-     - ``sp`` prints s12_max_db and k_min (-79.9 dB and K = 383 at tt); the
-       parasitic sweep compares shared and split returns (third release); the
-       model_gain row (third release).
+     - ``sp`` prints s12_max_db and k_min (-79.9 dB and K = 383 at tt);
+       ``make parasitics`` compares split returns with gnd_in bonded to gnd ahead
+       of one downbond (S21 at 2.44 GHz 15.62 dB in both, S12 -79.6 and -81.7 dB,
+       schematic leaves at tt); row model_gain at every corner (at most 0.061 dB,
+       extracted leaves).
    * - R3
      - serious
      - The noise budget did not add up. With 8 dB ahead of stage 2, Rq and M3
@@ -55,8 +59,8 @@ names another run.
      - Stage 2 could not give 9 dB of gain and +6 dBm at its gate from 2 mA.
      - Most of the gain sits in stage 1. Stage 2 is source-degenerated for a
        gate-to-tap gain near 0.7.
-     - Row iip3 of the model (third release); ``sp`` rows at tt and ff_cold;
-       ``p1db`` row icp1.
+     - Row iip3 of the model at every corner (worst -10.85 dBm at ff_cold,
+       extracted leaves); ``sp`` rows at tt and ff_cold; ``p1db`` row icp1.
    * - R5
      - serious
      - The corners paired each process only with its easy passive extreme, and
@@ -140,8 +144,8 @@ by reading the plan and the specification.
      - Row icp1 at every corner, at least -20.95 dBm (ff_cold). A two-tone
        transient at -35 dBm a tone (2.439 and 2.441 GHz), run once by hand on
        the schematic and not kept as a bench, put IIP3 near -10.0 dBm at
-       ss_cold and -10.9 dBm at ff_cold. The committed two-tone run comes with
-       the model (third release), see R12.
+       ss_cold and -10.9 dBm at ff_cold. The committed two-tone run is
+       ``make two-tone``, see R12.
    * - R8
      - serious
      - One large clamp across L1 would load d1 with about 1 pF, costing about
@@ -188,10 +192,18 @@ by reading the plan and the specification.
      - moderate
      - The model's IIP3 depends on where its cubic fit stops, and a cascade of
        separately driven stages opens the supply loop.
-     - Each cubic is fitted up to its stage's own 1 dB point, stage 1 is
-       simulated loaded by the active stage 2, and a transistor two-tone run
-       checks the model.
-     - Comes with the model (third release).
+     - Each cubic is fitted over the 20 dB that end at its stage's own 1 dB
+       point, and the range is printed. Stage 1 is simulated inside the whole
+       amplifier, with the active stage 2 and the supply network, and stage 2's
+       sweep, driven through stage 1's output impedance, covers every d1
+       amplitude of stage 1's sweep. A transistor two-tone run checks the model.
+     - Rows iip3 and model_gain of bench model at every corner (IIP3 at least
+       -10.85 dBm, gain error at most 0.061 dB, extracted leaves);
+       ``tests/test_model.py`` (fits that stop at the 1 dB point, refused
+       sweeps and slopes); ``make two-tone``, which reads -9.92 dBm at tt and
+       -10.78 dBm at ss_cold against the model's -9.13 and -10.09 dBm; the
+       planted fault fault_model (Rs2 units drawn at twice the width), which
+       fails iip3 at ff_cold.
    * - C1
      - serious
      - The 1.98 V device limit was judged only up to compression. A 0 dBm

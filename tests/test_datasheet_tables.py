@@ -134,15 +134,15 @@ def test_blocker_table_refuses_a_missing_log(tmp_path):
 
 
 def test_into_replaces_between_the_markers(tmp_path, capsys):
-    run = make_run(tmp_path / "run")
+    run = model_run(tmp_path / "run")
     page = tmp_path / "page.rst"
     page.write_text("Title\n=====\n\n.. table rows begins\n\nstale text\n\n.. table rows ends\n\nText.\n\n"
-                    ".. table blocker begins\n.. table blocker ends\n")
+                    ".. table blocker begins\n.. table blocker ends\n\n.. table model begins\n.. table model ends\n")
     assert tables.main([str(run), "--run-name", "a test run", "--config", CONFIG, "--into", str(page)]) == 0
     text = page.read_text()
     assert "stale text" not in text
     assert text.startswith("Title\n=====\n\n.. table rows begins\n\n.. list-table:: Rows")
-    assert "\nText.\n" in text and "Blocker bench" in text
+    assert "\nText.\n" in text and "Blocker bench" in text and "Bench model" in text
     page.write_text("Title\n=====\n\n.. table rows begins\n")
     assert tables.main([str(run), "--run-name", "a test run", "--config", CONFIG, "--into", str(page)]) == 1
     assert "table rows ends" in capsys.readouterr().err
@@ -159,3 +159,58 @@ def test_the_datasheet_parses():
     source = (ROOT / "doc" / "datasheet.rst").read_text()
     docutils.core.publish_doctree(source, source_path=str(ROOT / "doc" / "datasheet.rst"),
                                   settings_overrides={"halt_level": 2, "report_level": 5})
+
+
+def test_rows_table_names_the_model_and_the_netlist_under_it(tmp_path):
+    values = VALUES + "iip3,tt,-9.13,dBm,configured\niip3,ss_hot,-9.11,dBm,configured\niip3,ff_cold,-10.85,dBm,configured\n"
+    report = json.loads(json.dumps(REPORT))
+    report["checks"]["spec"]["items"][2] = {"name": "iip3", "status": "pass"}
+    run = make_run(tmp_path / "run", values=values, report=report)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        target = run / "spec" / "model" / corner
+        target.mkdir(parents=True)
+        (target / "cells.spice").write_text(EXTRACTED)
+    rows = table_lines(tables.rows_table(run, "a test run", tables.read_config(CONFIG)))
+    assert rows["iip3"][4:] == ["-10.85", "-9.13", "-9.11", "3 corners", "model of the extracted layout", "met"]
+
+
+MODEL_LOG = ("iip3_dbm = -10.85\ngain_db = 16.65\ntransistor_gain_db = 16.69\ngain_error_db = 0.044\nnf_db = 1.82\n"
+             "stage1_one_db_dbm = -14.3\nstage1_fit_low_dbm = -34.3\nstage2_one_db_v = 0.43\nstage2_fit_low_v = 0.043\n")
+
+
+def model_run(folder, log=MODEL_LOG):
+    run = make_run(folder)
+    for corner in ("tt", "ss_hot", "ff_cold"):
+        target = run / "spec" / "model" / corner
+        target.mkdir(parents=True)
+        (target / "cells.spice").write_text(EXTRACTED)
+        (target / "model_figures.txt").write_text(log)
+    return run
+
+
+def test_model_table_on_a_known_run(tmp_path):
+    text = tables.model_table(model_run(tmp_path / "run"), "a test run", tables.read_config(CONFIG))
+    assert "model of the extracted layout" in text
+    rows = table_lines(text)
+    assert rows["ff_cold"] == ["ff_cold", "-10.85", "16.65", "16.69", "0.044", "1.82", "-34.3 to -14.3", "43 to 430"]
+
+
+def test_model_table_fails_on_a_missing_figure(tmp_path):
+    run = model_run(tmp_path / "run", log=MODEL_LOG.replace("nf_db = 1.82\n", ""))
+    with pytest.raises(MeasurementError, match="nf_db"):
+        tables.model_table(run, "a test run", tables.read_config(CONFIG))
+
+
+def test_parasitic_table_from_a_known_csv():
+    rows = table_lines(tables.parasitic_table(CASES / "parasitics_known.csv", "a test sweep"))
+    assert rows["ground returns"] == ["ground returns", "schematic", "2.483", "2.633", "15.53", "-80.1", "2.46",
+                                      "403", "ideal supply"]
+    assert rows["all, extracted leaves"][2:] == ["2.368", "2.428", "15.18", "-75.4", "2.61", "192", "0.193"]
+
+
+def test_parasitic_table_fails_on_a_missing_case(tmp_path):
+    lines = (CASES / "parasitics_known.csv").read_text().splitlines()
+    short = tmp_path / "short.csv"
+    short.write_text("\n".join(line for line in lines if not line.startswith("esl,")) + "\n")
+    with pytest.raises(MeasurementError, match="cases"):
+        tables.parasitic_table(short, "a test sweep")

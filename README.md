@@ -57,9 +57,16 @@ own.
 | Stage-2 loop gain through the supply, in band | 0.010 | 0.009 | 0.011 (ss_hot) | below 0.1 |
 | vdd_core to gnd impedance, in band | 0.21 ohm | 0.19 ohm | 0.25 ohm (ss_hot) | at most 0.3 ohm |
 | S12, greatest in band | -79.9 dB | -75.4 dB | -73.6 dB (ff_hot) | |
+| IIP3, model, two-tone spectrum | not run | -9.13 dBm | -10.85 dBm (ff_cold) | at least -13 dBm |
+| Model gain at 2.44 GHz against the transistors | not run | 0.048 dB | 0.061 dB (ff_hot) | at most 0.5 dB |
 
-IIP3 and the model's gain error have no figure yet, because the Python model comes
-in the third release.
+The two model rows come from bench model (`model/`) in the same whole run, fitted to
+block simulations of the extracted leaves at each corner. A transistor two-tone run of
+the whole amplifier (`make two-tone`, extracted leaves) reads IIP3 as -9.92 dBm at tt
+and -10.78 dBm at ss_cold, 0.7 to 0.8 dB under the model.
+
+The [datasheet](doc/datasheet.rst) gives every row at every corner, the model's fits,
+what each parasitic model moved, and the main curves.
 
 Extraction moved the tt centre of S21 from 2.43 to 2.36 GHz, mostly through the
 finger and clamp capacitance on d1 and the tank. L2 = 4.4 nH still gives the best
@@ -130,11 +137,18 @@ make test     # tests of the measurement code and the layout primitives
 
 `make` draws and extracts the leaves first, and both install the Python packages they
 need (`requirements.txt`). `make signoff` runs the whole sign-off as CI does, at every
-corner and mismatch sample, on `signoff/lna.toml` and then on each leaf. Three longer
-runs stay outside CI: `make fingers` (tran and p1db at tt on Magic's netlists, finger
-by finger), `make mismatch` (supply power over 60 mismatch samples at tt,
-with mean and sigma) and `make crossings` (sp, noise, p1db and blocker at the eight
-crossings in `crossings/lna_crossings.toml`).
+corner and mismatch sample, on `signoff/lna.toml` and then on each leaf. Longer runs
+stay outside CI:
+
+| Command | What it runs |
+| --- | --- |
+| `make fingers` | tran and p1db at tt on Magic's netlists, finger by finger |
+| `make mismatch` | supply power over 60 mismatch samples at tt, with mean and sigma |
+| `make crossings` | sp, noise, p1db and blocker at the eight crossings in `crossings/lna_crossings.toml` |
+| `make two-tone` | a transistor two-tone run of the whole amplifier at tt and ss_cold |
+| `make parasitics` | sp, noise and loop at tt with each parasitic model alone, all, and none |
+| `make touchstone` | S-parameters from 0.1 to 10 GHz at the five corners as Touchstone files in `build/touchstone/` |
+| `make plots`, `make tables` | the datasheet's plots and tables from a whole run (`build/signoff/lna` by default) |
 
 ## Ports
 
@@ -152,10 +166,11 @@ crossings in `crossings/lna_crossings.toml`).
 | Path | Contents |
 | --- | --- |
 | `layout/` | the device primitives, one drawing script a leaf, finger merging of the extraction and the pictures |
-| `spice/` | one block a file: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_decap`, `lna_match`, `coil`, `parasitics`, and the top `lna` |
-| `benches/` | ngspice decks: `sp`, `noise`, `p1db`, `tran`, `blocker`, `loop` (loop gain and supply impedance), and one `leaf_*` deck for each leaf's own row |
-| `measure/` | the figures that the benches print (K and Delta, noise figure, compression, tone gain, device stress, loop gain, supply impedance) and the mismatch spread |
-| `tests/` | tests of the measurement code, the finger merging and the layout primitives, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
+| `spice/` | one block a file: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_decap`, `lna_match`, `coil`, `parasitics`, the top level `lna_top`, and `lna`, which joins the leaves' schematics to it |
+| `benches/` | ngspice decks: `sp`, `noise`, `p1db`, `tran`, `blocker`, `loop` (loop gain and supply impedance), `two_tone` with its configuration, and one `leaf_*` deck for each leaf's own row |
+| `measure/` | the figures that the benches print (K and Delta, noise figure, compression, tone gain, device stress, loop gain, supply impedance, two-tone IIP3), the mismatch spread, the parasitic table, the Touchstone files and the readers of run folders |
+| `model/` | the model: cubic fits, the cascade, the two-tone spectrum, and bench model with its block decks |
+| `tests/` | tests of the measurement code, the model, the datasheet generators, the finger merging and the layout primitives, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
 | `signoff/` | the sign-off configurations (the amplifier and each leaf, with the leaves' shared corners in `signoff/common/`), the locked limits and the pending list |
 | `crossings/` | the configuration that adds the crossing corners, for `make crossings` |
-| `doc/` | the design review table, the design notes and the layout pictures |
+| `doc/` | the datasheet with its plots and their generators, the design review table, the design notes and the layout pictures |
