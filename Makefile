@@ -72,7 +72,7 @@ plots: build/setup.stamp
 PARASITICS_CSV ?= build/parasitics.csv
 tables: build/setup.stamp
 	$(PYTHON) doc/datasheet_tables.py $(PLOTS_RUN) --run-name "$(PLOTS_RUN_NAME)" --into doc/datasheet.rst \
-	  --parasitics $(PARASITICS_CSV) --parasitics-name "make parasitics, tt"
+	  --parasitics $(PARASITICS_CSV) --parasitics-name "make parasitics"
 
 test: build/setup.stamp
 	$(PYTHON) -m pytest -q tests

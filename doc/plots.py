@@ -8,6 +8,7 @@ input, or the script stops with an error.
 
 import argparse
 import sys
+import textwrap
 from pathlib import Path
 
 import matplotlib
@@ -33,6 +34,9 @@ SIZE = (6, 4)
 DPI = 100
 
 
+CAPTION_WIDTH = 120
+
+
 def new_figure(rows=1, columns=1, **options):
     figure, axes = plt.subplots(rows, columns, figsize=SIZE, dpi=DPI, **options)
     return figure, axes
@@ -40,8 +44,9 @@ def new_figure(rows=1, columns=1, **options):
 
 def finish(figure, path, title, caption, source):
     figure.suptitle(title, fontsize=10)
-    figure.text(0.01, 0.01, caption, fontsize=7, color="dimgray")
-    figure.tight_layout(rect=(0, 0.04, 1, 1))
+    lines = textwrap.wrap(caption, CAPTION_WIDTH)
+    figure.text(0.01, 0.01, "\n".join(lines), fontsize=7, color="dimgray")
+    figure.tight_layout(rect=(0, 0.04 * len(lines), 1, 1))
     path.parent.mkdir(parents=True, exist_ok=True)
     figure.savefig(path, dpi=DPI, metadata={"Software": "doc/plots.py (matplotlib)",
                                             "Source": source, "Description": caption})
