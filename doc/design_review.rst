@@ -186,8 +186,10 @@ by reading the plan and the specification.
        (L1 below), in 54 s and 15 s.
      - ``make fingers`` against the whole run (p1db gain 15.047 against
        15.044 dB, tran gain 14.983 against 14.981 dB at tt);
-       ``tests/test_merge.py``; the whole run of ``signoff/lna.toml`` takes
-       3 min 43 s on 8 cores and the whole of CI 5 min 6 s on a clean clone.
+       ``tests/test_merge.py``; the whole run of ``signoff/lna.toml`` took
+       3 min 43 s on 8 cores at the second release and 5 min 42 s with bench
+       model and its fault at the third, and the whole of CI 7 min 11 s on a
+       clean clone.
    * - R12
      - moderate
      - The model's IIP3 depends on where its cubic fit stops, and a cascade of
