@@ -270,7 +270,7 @@ def blocker_figures(folder):
 
     peaks = terminal_peaks(wave, inside)
     figures = {
-        "stress_v": worst_terminal(wave, inside)[1],
+        "stress_v": max(peaks.values()),
         "recovery_db": abs(after - before),
         "gain_before_db": before,
         "gain_after_db": after,
@@ -328,18 +328,15 @@ def last_record(time, signals, duration=TWO_TONE_RECORD_S):
 
 
 def two_tone_figures(folder):
-    readings = []
+    records = {}
     for level in ("low", "high"):
         wave = read_table(folder / f"two_tone_{level}.txt", ("time", "out", "source"))
-        time, (out, source) = last_record(wave["time"], (wave["out"], wave["source"]))
-        readings.append(twotone.read_two_tone(time, source, out))
-        if level == "low":
-            frequency, power = twotone.spectrum_lines(time, out, 2.427e9, 2.453e9)
-    low, high = readings
+        records[level] = last_record(wave["time"], (wave["out"], wave["source"]))
+    low, high = (twotone.read_two_tone(time, source, out) for time, (out, source) in records.values())
     twotone.check_slopes(low, high)
     step = high.input_dbm - low.input_dbm
-    lines = ["frequency_hz output_dbm"] + [f"{f:.9e} {p:.4f}" for f, p in zip(frequency, power)]
-    (folder / "spectrum.txt").write_text("\n".join(lines) + "\n")
+    time, (out, _) = records["low"]
+    twotone.write_spectrum(folder / "spectrum.txt", time, out)
     return {
         "iip3_dbm": low.iip3_dbm,
         "iip3_high_dbm": high.iip3_dbm,

@@ -220,11 +220,7 @@ def write_sweep(path, input_peak, output_peak, fit):
 
 def write_spectrum(path, cascade):
     time_s, _, output = twotone.polynomial_record(cascade.polynomial, TWO_TONE_DBM)
-    spacing = twotone.F2 - twotone.F1
-    frequency, power = twotone.spectrum_lines(time_s, output, twotone.F1 - 6 * spacing,
-                                              twotone.F2 + 6 * spacing)
-    np.savetxt(path, np.column_stack((frequency, power)), fmt=("%.6e", "%.4f"),
-               header="frequency_hz output_dbm", comments="")
+    twotone.write_spectrum(path, time_s, output)
 
 
 def figures(blocks, cascade, fits, reading):

@@ -165,3 +165,11 @@ def spectrum_lines(time, output, low, high, load_ohms=LOAD_OHMS, floor_dbm=-250.
     with np.errstate(divide="ignore"):
         power = output_dbm(amplitude[first:last + 1], load_ohms)
     return frequency, np.maximum(power, floor_dbm)
+
+
+def write_spectrum(path, time, output, load_ohms=LOAD_OHMS):
+    """Write the bins within six tone spacings of the tones as 'frequency_hz output_dbm' lines."""
+    spacing = F2 - F1
+    frequency, power = spectrum_lines(time, output, F1 - 6 * spacing, F2 + 6 * spacing, load_ohms)
+    np.savetxt(path, np.column_stack((frequency, power)), fmt=("%.9e", "%.4f"),
+               header="frequency_hz output_dbm", comments="")

@@ -5,6 +5,13 @@ from measure import post
 from measure.table import MeasurementError, read_assignments, read_table
 
 
+def garble(path, line):
+    """Spoil one number of a written table."""
+    lines = path.read_text().splitlines()
+    lines[line] = lines[line].replace("e", "x", 1)
+    path.write_text("\n".join(lines) + "\n")
+
+
 def write_table(path, names, rows):
     lines = [" ".join(names)] + [" ".join(f"{value:.9e}" for value in row) for row in rows]
     path.write_text("\n".join(lines) + "\n")
@@ -266,10 +273,7 @@ def test_noise_figures_refuse_a_missing_or_garbled_file(tmp_path):
         post.noise_figures(tmp_path)
     frequency = np.linspace(2.0e9, 2.9e9, 91)
     synthetic_noise(tmp_path, frequency, np.full(frequency.size, 3.0))
-    path = tmp_path / "noise.txt"
-    lines = path.read_text().splitlines()
-    lines[45] = lines[45].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "noise.txt", 45)
     with pytest.raises(MeasurementError):
         post.noise_figures(tmp_path)
 
@@ -364,10 +368,7 @@ def test_blocker_figures_refuse_missing_terminals_and_bad_windows(tmp_path, drop
 
 def test_blocker_figures_refuse_a_garbled_file(tmp_path):
     synthetic_blocker(tmp_path)
-    path = tmp_path / "blocker.txt"
-    lines = path.read_text().splitlines()
-    lines[1000] = lines[1000].replace("e", "x", 1)
-    path.write_text("\n".join(lines) + "\n")
+    garble(tmp_path / "blocker.txt", 1000)
     with pytest.raises(MeasurementError):
         post.blocker_figures(tmp_path)
     (tmp_path / "blocker_windows.txt").unlink()
