@@ -3,7 +3,13 @@ LNA under a 0 dBm in-band blocker: device stress and recovery of a -40 dBm tone
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd 0 0 iref lna
+Xlna rf_in rf_out vdd 0 0 iref en bypass lna
+
+* Mode pins in high gain, each from a CMOS driver's 1 kohm
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vbypass bypass_drive 0 0
+Rbypass bypass_drive bypass 1k
 
 * -40 dBm tone at 2.44 GHz, raised to a 0 dBm burst for 60 ns from 100 ns, with 2 ns edges
 .func emf(dbm) {sqrt(0.4 * pow(10, dbm / 10))}
@@ -22,13 +28,13 @@ let m1_d = v(xlna.xamp.xs1.mid)
 let m1_g = v(xlna.xamp.xs1.gate)
 let m1_s = v(xlna.xamp.src1)
 let m2_d = v(xlna.d1)
-let m2_g = v(xlna.xamp.vcas_s1)
+let m2_g = v(xlna.xamp.gate2)
 let m2_s = v(xlna.xamp.xs1.mid)
 let m3_d = v(xlna.xamp.xs2.x)
 let m3_g = v(xlna.xamp.xs2.gate)
 let m3_s = v(xlna.xamp.xs2.src)
 let m4_d = v(xlna.xamp.tank)
-let m4_g = v(xlna.xamp.vcas_s2)
+let m4_g = v(xlna.xamp.gate4)
 let m4_s = v(xlna.xamp.xs2.x)
 let c1_d = v(xlna.d1)
 let c1_g = v(xlna.d1)

@@ -12,7 +12,10 @@ Rin in 0 50
 Lload vdd out 10n
 Vls src 0 0
 
-Xdut in src vbias vcas out vdd clamp 0 lna_stage1
+* The gate shunt is off, as in high gain
+Vhold hold 0 0
+
+Xdut in src vbias vcas vcas out vdd clamp 0 hold lna_stage1
 
 .control
 op

@@ -11,7 +11,7 @@ Vclamp clamp 0 {vdd}
 Vbias vbias 0 {vgate}
 Vcas vcas 0 {vcascode}
 Vin in 0 dc 0 ac 1
-Xdut in vbias vcas tank out vdd clamp 0 lna_stage2
+Xdut in vbias vcas vcas tank out vdd clamp 0 lna_stage2
 XL2 tank vdd coil ind=4.4n
 Rload out 0 50
 

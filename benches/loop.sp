@@ -3,7 +3,13 @@ LNA stage-2 loop gain, broken at the stage-2 input by double injection, and the 
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd pins pins iref d1 in2 core lna_open
+Xlna rf_in rf_out vdd pins pins iref en bypass d1 in2 core lna_open
+
+* Mode pins in high gain, each from a CMOS driver's 1 kohm
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vbypass bypass_drive 0 0
+Rbypass bypass_drive bypass 1k
 
 * Board ground. shared_return = 1 bonds gnd_in to gnd ahead of one downbond, with the
 * returns inside at scale 0, to show what the split returns are worth.

@@ -3,7 +3,13 @@ LNA noise figure from 2.0 to 2.9 GHz, 290 K source
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd pins pins iref lna
+Xlna rf_in rf_out vdd pins pins iref en bypass lna
+
+* Mode pins in high gain, each from a CMOS driver's 1 kohm
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vbypass bypass_drive 0 0
+Rbypass bypass_drive bypass 1k
 
 * Board ground. shared_return = 1 bonds gnd_in to gnd ahead of one downbond, with the
 * returns inside at scale 0, to show what the split returns are worth.

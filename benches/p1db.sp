@@ -3,7 +3,13 @@ LNA input 1 dB compression at 2.44 GHz
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd 0 0 iref lna
+Xlna rf_in rf_out vdd 0 0 iref en bypass lna
+
+* Mode pins in high gain, each from a CMOS driver's 1 kohm
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vbypass bypass_drive 0 0
+Rbypass bypass_drive bypass 1k
 
 * Tone whose open-circuit amplitude steps by 1 dB every 10 ns, -40 to -5 dBm available
 .func emf(dbm) {sqrt(0.4 * pow(10, dbm / 10))}
@@ -57,13 +63,13 @@ let m1_d = v(xlna.xamp.xs1.mid)
 let m1_g = v(xlna.xamp.xs1.gate)
 let m1_s = v(xlna.xamp.src1)
 let m2_d = v(xlna.d1)
-let m2_g = v(xlna.xamp.vcas_s1)
+let m2_g = v(xlna.xamp.gate2)
 let m2_s = v(xlna.xamp.xs1.mid)
 let m3_d = v(xlna.xamp.xs2.x)
 let m3_g = v(xlna.xamp.xs2.gate)
 let m3_s = v(xlna.xamp.xs2.src)
 let m4_d = v(xlna.xamp.tank)
-let m4_g = v(xlna.xamp.vcas_s2)
+let m4_g = v(xlna.xamp.gate4)
 let m4_s = v(xlna.xamp.xs2.x)
 set wr_singlescale
 set wr_vecnames

@@ -4,7 +4,13 @@ LNA power-up, idle supply power and output, then a -40 dBm tone
 * Supply and reference ramp up together in 20 ns
 Vdd vdd 0 pwl(0 0 20n {vdd})
 Iref vdd iref pwl(0 0 20n 100u)
-Xlna rf_in rf_out vdd 0 0 iref lna
+Xlna rf_in rf_out vdd 0 0 iref en bypass lna
+
+* Mode pins in high gain, each from a CMOS driver's 1 kohm, en rising with the supply
+Ven en_drive 0 pwl(0 0 20n {vdd})
+Ren en_drive en 1k
+Vbypass bypass_drive 0 0
+Rbypass bypass_drive bypass 1k
 
 * -40 dBm available at 2.44 GHz from 3.52 us on
 .func emf(dbm) {sqrt(0.4 * pow(10, dbm / 10))}

@@ -3,7 +3,13 @@ LNA two-tone intermodulation at 2.439 and 2.441 GHz
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xlna rf_in rf_out vdd 0 0 iref lna
+Xlna rf_in rf_out vdd 0 0 iref en bypass lna
+
+* Mode pins in high gain, each from a CMOS driver's 1 kohm
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vbypass bypass_drive 0 0
+Rbypass bypass_drive bypass 1k
 
 * Two equal tones of pdbm each, available from the 50 ohm source, then 1 dB more
 .param pdbm=-35 step_db=0

@@ -4,4 +4,5 @@
 .include lna_stage2.spice
 .include lna_bias.spice
 .include lna_decap.spice
+.include lna_bypass.spice
 .include lna_top.spice

@@ -1,6 +1,14 @@
 * LNA bias mirror: replicas of M1 and M3 from the 100 uA reference
 
-.subckt lna_bias iref vbias1 vbias2 vcas1 vcas2 vdd gnd
+.subckt lna_bias iref vbias1 vbias2 vcas1 vcas2 vdd gnd en bypass hold
+
+* mode decode: the amplifier runs for en high and bypass low, and hold is high otherwise
+XMBN bypass_b bypass gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMBP bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHN1 hold en stack gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHN2 stack bypass_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHP1 hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHP2 hold bypass_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M1 replica, cascoded, at 200 uA from XMP3
 * Each device is two units of the first cut's 2-finger replica. Doubling the area halves

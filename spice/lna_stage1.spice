@@ -1,11 +1,11 @@
 * LNA stage 1: inductively degenerated cascode
 
-.subckt lna_stage1 in src vbias vcas out vdd clamp gnd
+.subckt lna_stage1 in src vbias vcas vcas_gate out vdd clamp gnd hold
 * input and cascode pair
 * 64 fingers at 3.2 mA, 32:1 to the bias replica, and its own Cgs gives an input Q near 1.5
 XM1 mid gate src gnd sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 * M2 matches M1 so the pair shares one finger layout and the cascode pole sits far above the band
-XM2 out vcas mid gnd sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
+XM2 out vcas_gate mid gnd sky130_fd_pr__nfet_01v8 w=320 l=0.15 nf=64 ad=46.4 as=47.85 pd=338.56 ps=349.14
 
 * DC block, 3.6 pF, 16 ohm at 2.44 GHz
 XCin_1 gate in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
@@ -13,6 +13,9 @@ XCin_2 gate in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 
 * gate feed, 22 kohm
 XRfeed vbias gate gnd sky130_fd_pr__res_high_po w=0.35 l=21
+
+* gate shunt, on while the amplifier is off, so that M1's gate stays low under the bypass swing
+XMshunt gate hold gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 
 * de-Q across L1, about 125 ohm, sets the stage gain near 5
 XRq out vdd gnd sky130_fd_pr__res_high_po w=5.73 l=0.9

@@ -1,6 +1,6 @@
 * LNA second stage: degenerated cascode with a capacitive output tap
 
-.subckt lna_stage2 in vbias vcas tank out vdd clamp gnd
+.subckt lna_stage2 in vbias vcas vcas_gate tank out vdd clamp gnd
 
 * input coupling and gate feed
 * Cc about 1 pF, large against the 0.12 pF gate, bottom plate on the stage-1 tank side
@@ -41,7 +41,7 @@ XRs2_23 src gnd gnd sky130_fd_pr__res_high_po w=1.41 l=6.7
 
 * cascode
 * M4 is wide for a low Vdsat, so M3 keeps about 0.5 V across it while the tank swings
-XM4 tank vcas x gnd sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
+XM4 tank vcas_gate x gnd sky130_fd_pr__nfet_01v8 w=400 l=0.15 nf=80 ad=58 as=59.45 pd=423.2 ps=433.8
 
 * tank damping
 * Rdamp 3 kohm across L2 brings S22 under -10 dB at a loaded Q near 2.9, which the tap

@@ -35,3 +35,13 @@ Cline_b b gnd {15f*scale}
 .subckt bypass_esl a b scale=1
 Lesl a b {50p*scale}
 .ends bypass_esl
+
+* Gate poly of a finger array, as one series resistor
+* A finger contacted at one end acts as a third of its poly resistance, and at both ends
+* as a twelfth, from the distributed gate and channel. The bar's contacts add rcp1
+* each, in parallel. rp1 and rcp1 are the kit's poly sheet and contact resistances at
+* the corner.
+.subckt gate_resistance a b fingers=1 width=5 length=0.15 ends=1 contacts=100 scale=1
+Rgate a b {scale == 0 ? 1u : scale * (rp1 * width / length / fingers / (ends == 2 ? 12 : 3) + rcp1 / contacts)}
++ tc1=8.916e-4
+.ends gate_resistance

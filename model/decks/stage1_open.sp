@@ -5,7 +5,13 @@ LNA model: stage 1 output impedance and open-circuit voltage at d1
 
 Vdd vdd 0 {vdd}
 Iref vdd iref 100u
-Xamp rf_in rf_out vdd 0 0 iref d1 in2 vdd_core lna_open
+Xamp rf_in rf_out vdd 0 0 iref en bypass d1 in2 vdd_core lna_open
+
+* Mode pins in high gain, each from a CMOS driver's 1 kohm
+Ven en_drive 0 {vdd}
+Ren en_drive en 1k
+Vbypass bypass_drive 0 0
+Rbypass bypass_drive bypass 1k
 
 * Source and load, with in2 left off d1
 Vemf emf 0 dc 0 ac 1
