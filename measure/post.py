@@ -13,7 +13,7 @@ import numpy as np
 
 from model import twotone
 
-from . import rf
+from . import modes, rf
 from .table import MeasurementError, read_assignments, read_table
 
 SP_VECTORS = ("frequency", "s_1_1", "s_2_1", "s_1_2", "s_2_2")
@@ -355,6 +355,8 @@ BENCHES = {
     "loop": loop_figures,
     "blocker": blocker_figures,
     "two_tone": two_tone_figures,
+    "modes": modes.modes_figures,
+    "mode_stress": modes.mode_stress_figures,
 }
 
 
