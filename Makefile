@@ -96,7 +96,7 @@ mismatch: build/setup.stamp extract
 # (a design run, not in CI). signoff sim exits non-zero
 # when a case misses a row (the bond alone misses supply_z), so the table gives the verdict
 # and fails on any missing run or figure.
-PARASITIC_CASES := none pads returns bond esl bias_lines all shared_return all_extracted
+PARASITIC_CASES := none pads returns bond esl bias_lines gate all shared_return all_extracted
 parasitics: build/setup.stamp extract
 	@mkdir -p build/parasitics; for case in $(PARASITIC_CASES); do \
 	  at=$$($(PYTHON) -m measure.parasitics options $$case) || exit 1; \

@@ -22,8 +22,9 @@ Rload rf_out 0 50
 tran 2p 2.2u 0 16p
 let out = v(rf_out)
 
-* Terminals of M1 to M4 and of the two clamps. A bulk column is written only for the
-* clamps, which are off at bias, so that their gate-bulk voltage is judged too.
+* Terminals of M1 to M4, of the two clamps and of the stage-1 gate shunt. A bulk column
+* is written only for the clamps and the shunt, which are off at bias, so that their
+* gate-bulk voltage is judged too.
 let m1_d = v(xlna.xamp.xs1.mid)
 let m1_g = v(xlna.xamp.xs1.gate)
 let m1_s = v(xlna.xamp.src1)
@@ -44,10 +45,14 @@ let c2_d = v(xlna.xamp.tank)
 let c2_g = v(xlna.xamp.tank)
 let c2_s = v(xlna.xamp.clamp2)
 let c2_b = v(xlna.xamp.clamp2)
+let shunt_d = v(xlna.xamp.xs1.gate)
+let shunt_g = v(xlna.xamp.hold)
+let shunt_s = v(xlna.xamp.gnd_core)
+let shunt_b = v(xlna.xamp.gnd_core)
 
 set wr_singlescale
 set wr_vecnames
-wrdata blocker.txt emf out m1_d m1_g m1_s m2_d m2_g m2_s m3_d m3_g m3_s m4_d m4_g m4_s c1_d c1_g c1_s c1_b c2_d c2_g c2_s c2_b
+wrdata blocker.txt emf out m1_d m1_g m1_s m2_d m2_g m2_s m3_d m3_g m3_s m4_d m4_g m4_s c1_d c1_g c1_s c1_b c2_d c2_g c2_s c2_b shunt_d shunt_g shunt_s shunt_b
 
 * Stress is judged from the start of the burst to the end of the run. The tone's gain
 * is taken just before the burst and 2 us after it ends.

@@ -190,7 +190,7 @@ def model_table(run, run_name, config):
 
 
 CASE_NAMES = {"none": "none", "pads": "pads", "returns": "ground returns", "bond": "supply bond",
-              "esl": "bypass ESL", "bias_lines": "bias lines", "all": "all",
+              "esl": "bypass ESL", "bias_lines": "bias lines", "gate": "gate poly", "all": "all",
               "shared_return": "all, gnd_in on the core's downbond", "all_extracted": "all, extracted leaves"}
 CASE_FIGURES = ("s21_peak_ghz", "s11_dip_ghz", "s21_2g44_db", "s12_max_db", "nf_db", "k_min",
                 "supply_z_band_max_ohm")

@@ -10,10 +10,10 @@ from pathlib import Path
 
 from .table import NETLISTS, MeasurementError, read_assignments, read_places
 
-SCALES = ("pad_scale", "return_scale", "bond_scale", "esl_scale", "bias_line_scale")
+SCALES = ("pad_scale", "return_scale", "bond_scale", "esl_scale", "bias_line_scale", "gate_scale")
 # shared_return of the sp, noise and loop benches bonds gnd_in to gnd ahead of one downbond
 PARAMETERS = SCALES + ("shared_return",)
-SHARED = ("pad_scale", "bond_scale", "esl_scale", "bias_line_scale", "shared_return")
+SHARED = ("pad_scale", "bond_scale", "esl_scale", "bias_line_scale", "gate_scale", "shared_return")
 
 # name, models present, leaves
 CASES = (
@@ -23,6 +23,7 @@ CASES = (
     ("bond", ("bond_scale",), "schematic"),
     ("esl", ("esl_scale",), "schematic"),
     ("bias_lines", ("bias_line_scale",), "schematic"),
+    ("gate", ("gate_scale",), "schematic"),
     ("all", SCALES, "schematic"),
     ("shared_return", SHARED, "schematic"),
     ("all_extracted", SCALES, "extracted"),

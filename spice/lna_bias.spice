@@ -2,13 +2,39 @@
 
 .subckt lna_bias iref vbias1 vbias2 vcas1 vcas2 vdd gnd en bypass hold
 
-* mode decode: the amplifier runs for en high and bypass low, and hold is high otherwise
+* mode decode: the amplifier runs for en high and bypass low, and stop is high otherwise
 XMBN bypass_b bypass gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMBP bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMHN1 hold en stack gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHN2 stack bypass_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHP1 hold en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMHP2 hold bypass_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN1 stop en stack gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSN2 stack bypass_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP1 stop en vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMSP2 stop bypass_b vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRN run stop gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMRP run stop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* hold, the stage-1 shunt's gate, clamped under 1.98 V
+* At vdd the shunt would see vdd plus M1's gate swing from gate to drain, which passes
+* 1.98 V at ff_cold. A weak pull-up feeds hold, and three stacked diodes take it over
+* near 1.7 V, so it stays at vdd at 1.62 V and sits lower only where vdd is high.
+XMHP hold run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMHD hold run gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMHC1 hold hold clamp1 gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHC2 clamp1 clamp1 clamp2 gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMHC3 clamp2 clamp2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+
+* switches that stop every branch while the amplifier is off
+* The reference pin is held near gnd, so a reference left on flows here at about 20 mV
+* instead of lifting the pin, and XMCP copies nothing.
+XMIREF iref stop gnd gnd sky130_fd_pr__nfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPOFF pgate run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* The cascode gates go to vdd, so M2 and M4 keep no voltage from gate to drain. The
+* divider opens at its foot, since from the top the pulled-up vcas would feed its diodes.
+XMCAS1 vcas1 run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMCAS2 vcas2 run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMFOOT foot run gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 5 mV at ss_cold
+* M3's gate would otherwise decay slowly through its replica and leak in M3. M1's gate
+* is held by the stage-1 shunt, which also drains vbias1 through the gate feed.
+XMBIAS2 vbias2 stop gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * M1 replica, cascoded, at 200 uA from XMP3
 * Each device is two units of the first cut's 2-finger replica. Doubling the area halves
@@ -32,7 +58,7 @@ XRB1 ref1 vbias1 gnd sky130_fd_pr__res_high_po w=0.69 l=9.49                    
 XRV1 vdd cas1 gnd sky130_fd_pr__res_high_po w=0.69 l=22.5                                              $ 10.6 kohm
 XRV2 cas1 cas gnd sky130_fd_pr__res_high_po w=0.69 l=7.5                                               $ 3.5 kohm, so vcas1 = vcas2 + 0.25 (vdd - vcas2)
 XMV2 cas cas vmid gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
-XMV1 vmid vmid gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
+XMV1 vmid vmid foot gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58
 XRCF1 cas1 vcas1 gnd sky130_fd_pr__res_high_po w=0.35 l=21                                        $ 20 kohm filter
 XRCF cas vcas2 gnd sky130_fd_pr__res_high_po w=0.35 l=21                                          $ 20 kohm filter
 

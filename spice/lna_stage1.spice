@@ -14,8 +14,11 @@ XCin_2 gate in sky130_fd_pr__cap_mim_m3_1 w=30 l=30
 * gate feed, 22 kohm
 XRfeed vbias gate gnd sky130_fd_pr__res_high_po w=0.35 l=21
 
-* gate shunt, on while the amplifier is off, so that M1's gate stays low under the bypass swing
-XMshunt gate hold gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
+* gate shunt, on while the amplifier is off
+* 60 um holds M1's gate within about 0.18 V of gnd under +10 dBm in bypass, where the
+* Lg and Cin branch alone would lift it to 1.5 times the pad. Off, it adds about 0.03 dB
+* of noise figure before the match is retuned.
+XMshunt gate hold gnd gnd sky130_fd_pr__nfet_01v8 w=60 l=0.15 nf=12 ad=8.7 as=10.15 pd=63.48 ps=74.06
 
 * de-Q across L1, about 125 ohm, sets the stage gain near 5
 XRq out vdd gnd sky130_fd_pr__res_high_po w=5.73 l=0.9

@@ -8,6 +8,8 @@
 * signoff sim --at pad_scale=0 overrides one, because signoff repeats its .param lines
 * at the end of the run deck and ngspice keeps the last definition.
 .param pad_scale=1 return_scale=1 bond_scale=1 bias_line_scale=1 esl_scale=1 gate_scale=1
+* Contacted ends of M1's gate fingers, 2 as planned and 1 as the third release drew them
+.param gate1_ends=2
 
 .subckt lna rf_in rf_out vdd gnd gnd_in iref en bypass
 Xamp rf_in rf_out vdd gnd gnd_in iref en bypass d1 d1 vdd_core lna_open
@@ -26,10 +28,14 @@ Xreturn_in gnd_in_core gnd_in ground_return scale={return_scale}
 * Input match and stage 1
 * M1's gate poly sits in series with Lg, Cin and Cgs, so its model goes at the stage
 * input. M2's sits between its gate and the cascode decap, which the leaf brings out.
+* Each gate model takes the drawn fingers and the licons of its bars. M1 is contacted at
+* both ends, a bar of 165 licons on either side of the row, because at one end its 11 ohm
+* costs about 0.5 dB of noise figure. M2, M3 and M4 keep the one bar that they have.
 Xmatch rf_in gate1 src1 gnd_in_core gnd_core lna_match
-Xrg1 gate1 in1 gate_resistance fingers=64 width=5 length=0.15 ends=1 scale={gate_scale}
+Xrg1 gate1 in1 gate_resistance fingers=64 width=5 length=0.15 ends={gate1_ends} contacts={165 * gate1_ends}
++ scale={gate_scale}
 Xs1 in1 src1 vbias1_s1 vcas_s1 gate2 d1 vdd_s1 clamp1 gnd_core hold lna_stage1
-Xrg2 vcas_s1 gate2 gate_resistance fingers=64 width=5 length=0.15 ends=1 scale={gate_scale}
+Xrg2 vcas_s1 gate2 gate_resistance fingers=64 width=5 length=0.15 ends=1 contacts=162 scale={gate_scale}
 * L1 resonates d1 with the blocker clamp's capacitance, which 12.5 nH did not allow for
 XL1 d1 vdd_core coil ind=10n
 Xesl1 vdd_core vdd_s1 bypass_esl scale={esl_scale}
@@ -38,9 +44,9 @@ Xesl_clamp1 vdd_core clamp1 bypass_esl scale={esl_scale}
 
 * Stage 2 and output tap
 * M3's gate poly in series with Cc, M4's between its gate and the cascode decap
-Xrg3 in2 in2_s2 gate_resistance fingers=24 width=5 length=0.15 ends=1 scale={gate_scale}
+Xrg3 in2 in2_s2 gate_resistance fingers=24 width=5 length=0.15 ends=1 contacts=30 scale={gate_scale}
 Xs2 in2_s2 vbias2_s2 vcas_s2 gate4 tank rf_out vdd_s2 clamp2 gnd_core lna_stage2
-Xrg4 vcas_s2 gate4 gate_resistance fingers=80 width=5 length=0.15 ends=1 scale={gate_scale}
+Xrg4 vcas_s2 gate4 gate_resistance fingers=80 width=5 length=0.15 ends=1 contacts=103 scale={gate_scale}
 * 4.4 nH, from 5 nH, for the tank clamp's capacitance
 XL2 tank vdd_core coil ind=4.4n
 Xesl2 vdd_core vdd_s2 bypass_esl scale={esl_scale}

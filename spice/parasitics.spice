@@ -36,12 +36,13 @@ Cline_b b gnd {15f*scale}
 Lesl a b {50p*scale}
 .ends bypass_esl
 
-* Gate poly of a finger array, as one series resistor
-* A finger contacted at one end acts as a third of its poly resistance, and at both ends
-* as a twelfth, from the distributed gate and channel. The bar's contacts add rcp1
-* each, in parallel. rp1 and rcp1 are the kit's poly sheet and contact resistances at
-* the corner.
-.subckt gate_resistance a b fingers=1 width=5 length=0.15 ends=1 contacts=100 scale=1
-Rgate a b {scale == 0 ? 1u : scale * (rp1 * width / length / fingers / (ends == 2 ? 12 : 3) + rcp1 / contacts)}
-+ tc1=8.916e-4
+* Gate poly of a finger array, from the drawn fingers
+* A finger acts as a third of its poly resistance when contacted at one end, and as a
+* twelfth at both ends. Each end adds its lead, the 0.15 um poly from the gate bar to
+* the diffusion, and the licons of all the array's bars share rcp1. rp1, rcp1 and their
+* temperature coefficients are the kit's, so the corner files move them.
+.subckt gate_resistance a b fingers=1 width=5 length=0.15 lead=0.35 ends=1 contacts=1 scale=1
+Rpoly a contact {scale == 0 ? 1u : scale * rp1 * (ends == 2 ? width / 12 + lead / 2 : width / 3 + lead) / length / fingers}
++ tc1={tc1rsgpu} tc2={tc2rsgpu}
+Rcontact contact b {scale == 0 ? 1u : scale * rcp1 / contacts} tc1={tc1rcgp} tc2={tc2rcgp}
 .ends gate_resistance

@@ -206,6 +206,7 @@ def test_parasitic_table_from_a_known_csv():
     assert rows["ground returns"] == ["ground returns", "schematic", "2.483", "2.633", "15.53", "-80.1", "2.46",
                                       "403", "ideal supply"]
     assert rows["all, extracted leaves"][2:] == ["2.368", "2.428", "15.18", "-75.4", "2.61", "192", "0.193"]
+    assert rows["gate poly"][2:] == ["2.479", "2.579", "16.71", "-81.3", "2.55", "1150", "ideal supply"]
 
 
 def test_parasitic_table_fails_on_a_missing_case(tmp_path):
