@@ -17,7 +17,9 @@ XMRP run stop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 * 1.98 V at ff_cold. A weak pull-up feeds hold, and three stacked diodes take it over
 * near 1.7 V, so it stays at vdd at 1.62 V and sits lower only where vdd is high.
 XMHP hold run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
-XMHD hold run gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+* The pulldown is wide because its channel noise reaches M1's gate through the shunt's
+* overlap. At 1 um it took 0.35 % of the output noise, at 20 um under 0.1 %.
+XMHD hold run gnd gnd sky130_fd_pr__nfet_01v8 w=20 l=0.15 nf=4 ad=2.9 as=4.35 pd=21.16 ps=31.74
 XMHC1 hold hold clamp1 gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHC2 clamp1 clamp1 clamp2 gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMHC3 clamp2 clamp2 gnd gnd sky130_fd_pr__nfet_01v8_lvt w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
