@@ -1,4 +1,4 @@
-* LNA bias mirror: replicas of M1 and M3 from the 100 uA reference
+* LNA bias mirror: replicas of M1 and M3 from the 100 uA reference, switched by the mode pins
 
 .subckt lna_bias iref vbias1 vbias2 vcas1 vcas2 vdd gnd en bypass hold
 
@@ -14,8 +14,9 @@ XMRP run stop vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd
 
 * hold, the stage-1 shunt's gate, clamped under 1.98 V
 * At vdd the shunt would see vdd plus M1's gate swing from gate to drain, which passes
-* 1.98 V at ff_cold. A weak pull-up feeds hold, and three stacked diodes take it over
-* near 1.7 V, so it stays at vdd at 1.62 V and sits lower only where vdd is high.
+* 1.98 V at ff_cold. So a weak pull-up feeds hold and three stacked lvt diodes take it
+* over: 1.70 V at tt, 1.76 V at ff_cold, and vdd at ss_cold, where the shunt is weakest.
+* The stack draws 2 uA at ff_cold while the amplifier is off.
 XMHP hold run vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=4 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
 * The pulldown is wide because its channel noise reaches M1's gate through the shunt's
 * overlap. At 1 um it took 0.35 % of the output noise, at 20 um under 0.1 %.
@@ -33,7 +34,7 @@ XMPOFF pgate run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58
 * divider opens at its foot, since from the top the pulled-up vcas would feed its diodes.
 XMCAS1 vcas1 run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMCAS2 vcas2 run vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMFOOT foot run gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ about 5 mV at ss_cold
+XMFOOT foot run gnd gnd sky130_fd_pr__nfet_01v8 w=5 l=0.15 nf=1 ad=1.45 as=1.45 pd=10.58 ps=10.58   $ 3 mV at most across it
 * M3's gate would otherwise decay slowly through its replica and leak in M3. M1's gate
 * is held by the stage-1 shunt, which also drains vbias1 through the gate feed.
 XMBIAS2 vbias2 stop gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
