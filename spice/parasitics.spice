@@ -38,9 +38,11 @@ Lesl a b {50p*scale}
 
 * Gate poly of a finger array, from the drawn fingers
 * A finger acts as a third of its poly resistance when contacted at one end, and as a
-* twelfth at both ends. Each end adds its lead, the 0.15 um poly from the gate bar to
-* the diffusion, and the licons of all the array's bars share rcp1. rp1, rcp1 and their
-* temperature coefficients are the kit's, so the corner files move them.
+* twelfth at both ends. Each end adds its lead, the finger's 0.35 um of poly between the
+* gate bar and the diffusion, and the licons of all the array's bars share rcp1. rp1,
+* rcp1 and their temperature coefficients are the kit's, so the corner files move them.
+* The poly is taken at its drawn width. The kit's generic poly resistor would narrow a
+* 0.15 um line by poly_dw (0.056 um), which would make these figures 1.6 times larger.
 .subckt gate_resistance a b fingers=1 width=5 length=0.15 lead=0.35 ends=1 contacts=1 scale=1
 Rpoly a contact {scale == 0 ? 1u : scale * rp1 * (ends == 2 ? width / 12 + lead / 2 : width / 3 + lead) / length / fingers}
 + tc1={tc1rsgpu} tc2={tc2rsgpu}
