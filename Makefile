@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
-BENCHES := sp noise p1db tran loop blocker model
+BENCHES := sp noise p1db tran loop blocker bypass model
 
 LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
 

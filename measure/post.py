@@ -11,13 +11,15 @@ from pathlib import Path
 
 import numpy as np
 
-from model import twotone
-
-from . import rf
+from . import rf, spectrum
 from .table import MeasurementError, read_assignments, read_table
 
 SP_VECTORS = ("frequency", "s_1_1", "s_2_1", "s_1_2", "s_2_2")
 DEVICES = ("m1", "m2", "m3", "m4")
+# Devices judged in bypass: M1 to M4, the clamps, stage 1's gate shunt and the bypass
+# switches. Those of BYPASS_OFF are off in bypass, so their gate-bulk voltage counts too.
+BYPASS_DEVICES = DEVICES + ("c1", "c2", "gateshunt", "series1", "series2", "midshunt")
+BYPASS_OFF = ("m1", "m3", "c1", "c2", "midshunt")
 
 
 def sp_figures(folder):
@@ -123,15 +125,15 @@ def plateaus(time, level, least):
     return [(time[a], time[b]) for a, b in spans if time[b] - time[a] >= least]
 
 
-def compression_sweep(folder, frequency=2.44e9):
-    """Available input power (dBm) and gain (dB) at each step of the p1db bench,
+def compression_sweep(folder, frequency=2.44e9, name="p1db.txt"):
+    """Available input power (dBm) and gain (dB) at each step of a stepped single tone,
     with the waveform and each step's time window."""
     names = ["time", "env", "emf", "out"] + [f"{d}_{t}" for d in DEVICES for t in "dgs"]
-    wave = read_table(folder / "p1db.txt", names)
+    wave = read_table(folder / name, names)
     time = wave["time"]
     steps = plateaus(time, wave["env"], least=10 / frequency)
     if len(steps) < 3:
-        raise MeasurementError(f"p1db.txt: {len(steps)} input steps found, need three or more")
+        raise MeasurementError(f"{name}: {len(steps)} input steps found, need three or more")
 
     power, gain = [], []
     for start, stop in steps:
@@ -195,15 +197,15 @@ def tran_figures(folder):
     }
 
 
-def terminal_swings(wave):
+def terminal_swings(wave, required=DEVICES):
     """Gate-source, gate-drain and drain-source voltage of each device against time.
 
-    Devices are the column groups NAME_d, NAME_g, NAME_s. Where a group also has
-    NAME_b, the device is off at bias and its gate-bulk voltage counts as well.
-    Keys are NAME_gs, NAME_gd, NAME_ds and NAME_gb.
+    Devices are the column groups NAME_d, NAME_g, NAME_s, and every one in required
+    must be there. Where a group also has NAME_b, the device is off at bias and its
+    gate-bulk voltage counts as well. Keys are NAME_gs, NAME_gd, NAME_ds and NAME_gb.
     """
     devices = sorted({name[:-2] for name in wave if name[-2:] in ("_d", "_g", "_s", "_b")})
-    missing = [device for device in DEVICES if device not in devices]
+    missing = [device for device in required if device not in devices]
     if missing:
         raise MeasurementError(f"no terminals for {', '.join(missing)}")
     swings = {}
@@ -219,10 +221,10 @@ def terminal_swings(wave):
     return swings
 
 
-def terminal_peaks(wave, inside):
+def terminal_peaks(wave, inside, required=DEVICES):
     """Greatest magnitude of each terminal voltage of terminal_swings over inside."""
     return {f"{name}_peak_v": float(np.max(np.abs(swing[inside])))
-            for name, swing in terminal_swings(wave).items()}
+            for name, swing in terminal_swings(wave, required).items()}
 
 
 def read_blocker(folder):
@@ -246,9 +248,9 @@ def read_blocker(folder):
     return windows, wave, inside
 
 
-def worst_terminal(wave, inside):
+def worst_terminal(wave, inside, required=DEVICES):
     """Name (such as m2_ds) and peak of the greatest terminal voltage over inside."""
-    peaks = terminal_peaks(wave, inside)
+    peaks = terminal_peaks(wave, inside, required)
     name = max(peaks, key=peaks.get)
     return name[:-len("_peak_v")], peaks[name]
 
@@ -327,24 +329,89 @@ def last_record(time, signals, duration=TWO_TONE_RECORD_S):
     return grid, [signal[-count:] for signal in signals]
 
 
-def two_tone_figures(folder):
+def two_tone_pair(folder, prefix, f1, f2, duration, check=True):
+    """Readings of PREFIX_low.txt and PREFIX_high.txt, whose IM3 must rise 3 dB per dB
+    unless check is False, and the lower level's record."""
     records = {}
     for level in ("low", "high"):
-        wave = read_table(folder / f"two_tone_{level}.txt", ("time", "out", "source"))
-        records[level] = last_record(wave["time"], (wave["out"], wave["source"]))
-    low, high = (twotone.read_two_tone(time, source, out) for time, (out, source) in records.values())
-    twotone.check_slopes(low, high)
-    step = high.input_dbm - low.input_dbm
-    time, (out, _) = records["low"]
-    twotone.write_spectrum(folder / "spectrum.txt", time, out)
+        wave = read_table(folder / f"{prefix}_{level}.txt", ("time", "out", "source"))
+        records[level] = last_record(wave["time"], (wave["out"], wave["source"]), duration)
+    low, high = (spectrum.read_two_tone(time, source, out, f1, f2)
+                 for time, (out, source) in records.values())
+    if check:
+        spectrum.check_slopes(low, high)
+    return low, high, records["low"]
+
+
+def two_tone_figures(folder):
+    low, high, (time, (out, _)) = two_tone_pair(folder, "two_tone", spectrum.F1, spectrum.F2, TWO_TONE_RECORD_S)
+    spectrum.write_spectrum(folder / "spectrum.txt", time, out)
+    _, im3 = spectrum.slopes(low, high)
     return {
         "iip3_dbm": low.iip3_dbm,
         "iip3_high_dbm": high.iip3_dbm,
         "tone_dbm": low.input_dbm,
         "gain_db": low.fundamental_dbm[0] - low.input_dbm,
-        "im3_slope": min((h - l) / step for h, l in zip(high.im3_dbm, low.im3_dbm)),
+        "im3_slope": min(im3),
         "im3_asymmetry_db": abs(low.im3_dbm[1] - low.im3_dbm[0]),
     }
+
+
+# The bypass stress is judged on the held step of this level
+BYPASS_STRESS_DBM = 10.0
+BYPASS_STRESS_SLACK_DB = 0.2
+
+
+def bypass_figures(folder, low=2.40e9, high=2.48e9):
+    """S-parameters, compression, two-tone IIP3 and device stress in bypass."""
+    windows = read_windows(folder / "bypass_windows.txt",
+                           ("tone_freq", "stress_start", "stress_stop", "pair_low", "pair_high", "record"))
+    band = read_table(folder / "bypass_sp_band.txt", SP_VECTORS)
+    figures = rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"], low, high)
+
+    frequency = windows["tone_freq"]
+    power, gain, wave, _ = compression_sweep(folder, frequency, "bypass_sweep.txt")
+    figures["icp1_dbm"] = rf.compression_point(power, gain)
+    figures["gain_small_db"] = float(gain[int(np.argmin(power))])
+
+    # stress over the held step, which must be the +10 dBm one
+    start, stop = windows["stress_start"], windows["stress_stop"]
+    time = wave["time"]
+    if not stop - start >= 50e-9 * (1 - 1e-9):
+        raise MeasurementError("the held step is shorter than 50 ns")
+    quarter = (stop - start) / 4
+    level = rf.dbm_from_emf(rf.tone_amplitude(time, wave["emf"], frequency, start + quarter, stop - quarter))
+    if abs(level - BYPASS_STRESS_DBM) > BYPASS_STRESS_SLACK_DB:
+        raise MeasurementError(f"the held step is at {level:.2f} dBm, not {BYPASS_STRESS_DBM:g} dBm")
+    missing = [device for device in BYPASS_OFF if f"{device}_b" not in wave]
+    if missing:
+        raise MeasurementError(f"bypass_sweep.txt: no bulk for {', '.join(missing)}, which are off")
+    inside = (time >= start) & (time <= stop)
+    peaks = terminal_peaks(wave, inside, BYPASS_DEVICES)
+    worst, stress = worst_terminal(wave, inside, BYPASS_DEVICES)
+    figures["stress_v"] = stress
+    figures[f"stress_worst_{worst}_v"] = stress
+    figures["stress_dbm"] = level
+
+    # IM3 that does not rise 3 dB per dB gives no IIP3, but the other rows are still judged
+    pair = (windows["pair_low"], windows["pair_high"])
+    lower, upper, (record_time, (out, _)) = two_tone_pair(folder, "bypass_two_tone", *pair, windows["record"],
+                                                          check=False)
+    spectrum.write_spectrum(folder / "bypass_spectrum.txt", record_time, out, *pair)
+    fundamental, im3 = spectrum.slopes(lower, upper)
+    figures["two_tone_dbm"] = lower.input_dbm
+    figures["two_tone_gain_db"] = lower.fundamental_dbm[0] - lower.input_dbm
+    figures["im3_slope"] = max(im3, key=lambda slope: abs(slope - 3))
+    figures["fundamental_slope"] = max(fundamental, key=lambda slope: abs(slope - 1))
+    try:
+        spectrum.check_slopes(lower, upper)
+    except MeasurementError as error:
+        print(f"note: iip3_dbm left out: {error}", file=sys.stderr)
+    else:
+        figures["iip3_dbm"] = lower.iip3_dbm
+        figures["iip3_high_dbm"] = upper.iip3_dbm
+    figures.update(peaks)
+    return figures
 
 
 BENCHES = {
@@ -355,6 +422,7 @@ BENCHES = {
     "loop": loop_figures,
     "blocker": blocker_figures,
     "two_tone": two_tone_figures,
+    "bypass": bypass_figures,
 }
 
 

@@ -32,12 +32,13 @@ def require_span(frequency, low, high, what):
 
 
 def band_figures(frequency, s11, s21, s12, low=2.40e9, high=2.48e9):
-    """Worst in-band S21, S11 and S12, and the S21 ripple."""
+    """Least and greatest in-band S21, worst S11 and S12, and the S21 ripple."""
     require_span(frequency, low, high, "band")
     inside = (frequency >= low * (1 - 1e-9)) & (frequency <= high * (1 + 1e-9))
     gain = db20(s21[inside])
     return {
         "s21_min_db": float(gain.min()),
+        "s21_max_db": float(gain.max()),
         "s11_max_db": float(db20(s11[inside]).max()),
         "s12_max_db": float(db20(s12[inside]).max()),
         "ripple_db": float(gain.max() - gain.min()),

@@ -10,7 +10,7 @@ from string import Template
 
 import numpy as np
 
-from measure import rf
+from measure import rf, spectrum
 from measure.table import MeasurementError, read_assignments, read_table
 
 from . import twotone
@@ -220,7 +220,7 @@ def write_sweep(path, input_peak, output_peak, fit):
 
 def write_spectrum(path, cascade):
     time_s, _, output = twotone.polynomial_record(cascade.polynomial, TWO_TONE_DBM)
-    twotone.write_spectrum(path, time_s, output)
+    spectrum.write_spectrum(path, time_s, output)
 
 
 def figures(blocks, cascade, fits, reading):

@@ -1,6 +1,67 @@
 * LNA bypass: switched path from the rf_in pad to the rf_out pad
 
 .subckt lna_bypass rf_in rf_out en bypass vdd gnd
-Rhold_in rf_in gnd 1g
-Rhold_out rf_out gnd 1g
+
+* mode decode
+* through is high in bypass (en and bypass high), isolate in high gain (en high, bypass
+* low). Off mode leaves both low, so every switch is off and no divider draws current.
+XMNE en_b en gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPE en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB bypass_b bypass gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNT1 through en_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNT2 through bypass_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPT1 through_p en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT2 through bypass_b through_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNI1 isolate en_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMNI2 isolate bypass gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPI1 isolate_p en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPI2 isolate bypass isolate_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+
+* gate feeds
+* Each switch's gate sits at 5/6 of vdd when on, 1.65 V at 1.98 V, from a divider of six
+* equal units, 38 kohm seen from the gate. At vdd the on switches would start at exactly
+* 1.98 V gate to source at ff_cold, with half the drain-source swing on top. Each gate has
+* its own divider, because a shared one couples rf_in to rf_out through the off gates
+* (-70 dB from 0.1 to 1 GHz). Each draws 7 uA at 1.98 V, only in the mode that uses it.
+XRGT1 through gate1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB1_0 gate1 gate1_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB1_1 gate1_1 gate1_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB1_2 gate1_2 gate1_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB1_3 gate1_3 gate1_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB1_4 gate1_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGT2 through gate2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB2_0 gate2 gate2_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB2_1 gate2_1 gate2_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB2_2 gate2_2 gate2_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB2_3 gate2_3 gate2_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB2_4 gate2_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGT3 isolate gate3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB3_0 gate3 gate3_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB3_1 gate3_1 gate3_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB3_2 gate3_2 gate3_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB3_3 gate3_3 gate3_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRGB3_4 gate3_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
+
+* series switches
+* About 7 ohm each at tt and 9 ohm at ss_cold. The off tap is only 20 to 40 ohm across
+* the band, so a wider path raises S21 but costs S11 at 2.40 GHz, and a narrower one the
+* reverse. Each sits in its own isolated p-well over deep n-well, with its body behind
+* 22 kohm and its gate behind its divider, so both follow the channel's swing at
+* 2.44 GHz. The rf_in and rf_out sides take the fewer diffusion columns.
+XMS1 rf_in gate1 mid body1 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XMS2 rf_out gate2 mid body2 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+XRW1 body1 mid gnd sky130_fd_pr__res_high_po w=0.35 l=21
+XRW2 body2 mid gnd sky130_fd_pr__res_high_po w=0.35 l=21
+
+* channel bias, 0 V like the pads, so no DC flows through the path
+XRM mid gnd gnd sky130_fd_pr__res_high_po w=0.35 l=21
+
+* isolating shunt, on in high gain only
+* About 25 ohm at tt against the series switches' 45 fF off, which keeps the path's own
+* S12 under -70 dB. Its gate and body sit behind large resistors as well, so that they
+* take half of mid's swing in bypass and the shunt stays off at +10 dBm.
+XMS3 mid gate3 gnd body3 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
+XRW3 body3 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=21
+
 .ends lna_bypass

@@ -1,7 +1,7 @@
 import numpy as np
 import pytest
 
-from measure import rf
+from measure import rf, spectrum
 from measure.table import MeasurementError, read_table
 from model import bench, twotone
 from model.cascade import Cascade, Stage, compose, friis
@@ -112,56 +112,14 @@ def test_two_tone_refuses_a_compressed_level():
         twotone.polynomial_iip3(cubic_for_iip3(5.0, -10.0).coefficients, -15.0)
 
 
-def lines_record(lower_im3, upper_im3, samples=4096, duration=1e-6):
-    """Coherent record of given lines, as a transistor run would give after resampling."""
-    time = np.arange(samples) * (duration / samples)
-    f1, f2 = 100e6, 102e6
-    emf_amplitude = rf.emf_from_dbm(-30.0)
-    emf = emf_amplitude * (np.cos(2 * np.pi * f1 * time) + np.cos(2 * np.pi * f2 * time))
-    output = (np.cos(2 * np.pi * f1 * time) + np.cos(2 * np.pi * f2 * time)
-              + lower_im3 * np.cos(2 * np.pi * (2 * f1 - f2) * time)
-              + upper_im3 * np.cos(2 * np.pi * (2 * f2 - f1) * time))
-    return time, emf, output, f1, f2
-
-
-@pytest.mark.parametrize("lower, upper", [(0.01, 0.02), (0.02, 0.01)])
-def test_two_tone_record_takes_the_worse_side(lower, upper):
-    time, emf, output, f1, f2 = lines_record(lower, upper)
-    reading = twotone.read_two_tone(time, emf, output, f1, f2)
-    # fundamental 1 V peak, worse IM3 0.02 V peak: 34 dB apart, so IIP3 = -30 + 17
-    assert reading.iip3_dbm == pytest.approx(-30.0 + 20 * np.log10(1 / 0.02) / 2, abs=1e-6)
-    assert max(reading.iip3_sides_dbm) == pytest.approx(-30.0 + 20 * np.log10(1 / 0.01) / 2, abs=1e-6)
-
-
-def test_two_tone_record_must_be_uniform():
-    time, emf, output, f1, f2 = lines_record(0.01, 0.01)
-    time = time.copy()
-    time[100] += 0.3 * (time[1] - time[0])
-    with pytest.raises(MeasurementError, match="uniformly"):
-        twotone.read_two_tone(time, emf, output, f1, f2)
-
-
-def test_two_tone_record_must_hold_whole_cycles():
-    time, emf, output, _, _ = lines_record(0.01, 0.01)
-    with pytest.raises(MeasurementError, match="whole cycles"):
-        twotone.read_two_tone(time, emf, output, 100.5e6, 102.5e6)
-
-
-def test_two_tone_record_refuses_nan():
-    time, emf, output, f1, f2 = lines_record(0.01, 0.01)
-    output[7] = np.nan
-    with pytest.raises(MeasurementError):
-        twotone.read_two_tone(time, emf, output, f1, f2)
-
-
 def test_sample_count_leaves_no_alias_on_the_lines():
     samples = twotone.sample_count()
     assert samples == 65536
-    assert twotone.aliases_onto_lines(samples, 1e-6, twotone.F1, twotone.F2) == []
+    assert twotone.aliases_onto_lines(samples, 1e-6, spectrum.F1, spectrum.F2) == []
     # At 9.76 GHz the third harmonic of f2 folds onto 2 f1 - f2 (9760 - 7323 = 2437 bins)
-    assert (0, 3) in twotone.aliases_onto_lines(9760, 1e-6, twotone.F1, twotone.F2)
+    assert (0, 3) in twotone.aliases_onto_lines(9760, 1e-6, spectrum.F1, spectrum.F2)
     # Lines above Nyquist can't be read at all
-    assert twotone.aliases_onto_lines(4096, 1e-6, twotone.F1, twotone.F2)
+    assert twotone.aliases_onto_lines(4096, 1e-6, spectrum.F1, spectrum.F2)
 
 
 # Cubic fit

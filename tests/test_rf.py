@@ -45,6 +45,7 @@ def test_band_figures_pick_worst_in_either_order(reverse):
     # the out-of-band end points are ignored
     low = 12.0
     assert figures["s21_min_db"] == pytest.approx(low)
+    assert figures["s21_max_db"] == pytest.approx(17)
     assert figures["s11_max_db"] == pytest.approx(-9.5)
     assert figures["ripple_db"] == pytest.approx(17 - low)
     assert figures["s12_max_db"] == pytest.approx(-low)
