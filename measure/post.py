@@ -371,8 +371,18 @@ def bypass_figures(folder, low=2.40e9, high=2.48e9):
 
     frequency = windows["tone_freq"]
     power, gain, wave, _ = compression_sweep(folder, frequency, "bypass_sweep.txt")
-    figures["icp1_dbm"] = rf.compression_point(power, gain)
-    figures["gain_small_db"] = float(gain[int(np.argmin(power))])
+    small = float(gain[int(np.argmin(power))])
+    figures["gain_small_db"] = small
+    # The clamp can hold the gain up to the top of the sweep. ICP1 then lies above it, and
+    # the top step is printed as a lower bound, flagged and noted.
+    if np.all(gain > small - 1.0):
+        figures["icp1_dbm"] = float(power.max())
+        figures["icp1_above_sweep"] = 1
+        print(f"note: the gain fell {small - gain.min():.2f} dB at most up to {power.max():.1f} dBm, "
+              "so icp1_dbm is the top of the sweep, a lower bound", file=sys.stderr)
+    else:
+        figures["icp1_dbm"] = rf.compression_point(power, gain)
+        figures["icp1_above_sweep"] = 0
 
     # stress over the held step, which must be the +10 dBm one
     start, stop = windows["stress_start"], windows["stress_stop"]

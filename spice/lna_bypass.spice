@@ -44,8 +44,9 @@ XRGB3_3 gate3_3 gate3_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
 XRGB3_4 gate3_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
 
 * series switches
-* About 7 ohm each at tt and 9 ohm at ss_cold. The off tap is only 20 to 40 ohm across
-* the band, so a wider path raises S21 but costs S11 at 2.40 GHz, and a narrower one the
+* About 7 ohm each at tt and 9 ohm at ss_cold, where the 20 mA peak of +10 dBm drops
+* 0.21 V, far inside the 0.7 V of overdrive. The off tap is only 20 to 40 ohm across the
+* band, so a wider path raises S21 but costs S11 at 2.40 GHz, and a narrower one the
 * reverse. Each sits in its own isolated p-well over deep n-well, with its body behind
 * 22 kohm and its gate behind its divider, so both follow the channel's swing at
 * 2.44 GHz. The rf_in and rf_out sides take the fewer diffusion columns.
@@ -58,9 +59,10 @@ XRW2 body2 mid gnd sky130_fd_pr__res_high_po w=0.35 l=21
 XRM mid gnd gnd sky130_fd_pr__res_high_po w=0.35 l=21
 
 * isolating shunt, on in high gain only
-* About 25 ohm at tt against the series switches' 45 fF off, which keeps the path's own
-* S12 under -70 dB. Its gate and body sit behind large resistors as well, so that they
-* take half of mid's swing in bypass and the shunt stays off at +10 dBm.
+* About 25 ohm at tt against the series switches' 45 fF off, which isolates the path by
+* about 61 dB between 50 ohm ends and leaves the amplifier's S12 at -69 dB. Its gate and
+* body sit behind large resistors as well, so that they take half of mid's swing in
+* bypass and the shunt stays off at +10 dBm.
 XMS3 mid gate3 gnd body3 sky130_fd_pr__nfet_01v8 w=40 l=0.15 nf=8 ad=5.8 as=7.25 pd=42.32 ps=52.9
 XRW3 body3 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=21
 

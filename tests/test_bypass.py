@@ -187,20 +187,28 @@ def test_bypass_leaves_out_iip3_when_im3_is_not_cubic(tmp_path, capsys):
     assert "iip3_dbm left out: two-tone: IM3 rises 5.0" in capsys.readouterr().err
 
 
-def test_bypass_fails_without_compression(tmp_path):
-    synthetic_bypass(tmp_path)
-    path = tmp_path / "bypass_sweep.txt"
+def flatten_gain(path, gain_db):
+    """Rewrite the output of a written sweep at one gain at every level."""
     lines = path.read_text().splitlines()
     names = lines[0].split()
     out, emf = names.index("out"), names.index("emf")
     rows = []
     for line in lines[1:]:
         fields = line.split()
-        fields[out] = f"{float(fields[emf]) / 2 * 10 ** (-7 / 20):.9e}"
+        fields[out] = f"{float(fields[emf]) / 2 * 10 ** (gain_db / 20):.9e}"
         rows.append(" ".join(fields))
     path.write_text("\n".join([lines[0]] + rows) + "\n")
-    with pytest.raises(MeasurementError, match="gain fell"):
-        post.bypass_figures(tmp_path)
+
+
+def test_bypass_icp1_above_the_sweep_is_its_top(tmp_path, capsys):
+    synthetic_bypass(tmp_path)
+    flatten_gain(tmp_path / "bypass_sweep.txt", -7.0)
+    figures = post.bypass_figures(tmp_path)
+    assert figures["icp1_dbm"] == pytest.approx(14.0, abs=0.05)
+    assert figures["icp1_above_sweep"] == 1
+    assert "a lower bound" in capsys.readouterr().err
+    synthetic_bypass(tmp_path)
+    assert post.bypass_figures(tmp_path)["icp1_above_sweep"] == 0
 
 
 def test_main_runs_the_bypass_post(tmp_path, capsys):
