@@ -154,14 +154,19 @@ def stress_figures(path, devices):
 # Devices that the mode_stress deck must report: the RF devices of the stages and every
 # device of the bias and bypass leaves
 MODE_DEVICES = (
-    "m1", "m2", "m3", "m4", "clamp1", "clamp2", "shunt", "bias_mbn", "bias_mbp", "bias_msn1",
-    "bias_msn2", "bias_msp1", "bias_msp2", "bias_mrn", "bias_mrp", "bias_mhp", "bias_mhd",
-    "bias_mhc1", "bias_mhc2", "bias_mhc3", "bias_miref", "bias_mpoff", "bias_mcas1", "bias_mcas2",
-    "bias_mfoot", "bias_mbias2", "bias_mc0_0", "bias_mc0_1", "bias_mr1_0", "bias_mr1_1",
-    "bias_mv2", "bias_mv1", "bias_mref", "bias_mcp", "bias_mcb", "bias_mp1", "bias_mp2",
-    "bias_mp3", "bias_mr3", "bypass_mne", "bypass_mpe", "bypass_mnb", "bypass_mpb", "bypass_mnt1",
-    "bypass_mnt2", "bypass_mpt1", "bypass_mpt2", "bypass_mni1", "bypass_mni2", "bypass_mpi1",
-    "bypass_mpi2", "bypass_ms1", "bypass_ms2", "bypass_ms3",
+    "m1", "m2", "m3", "m4", "clamp1", "clamp2", "shunt", "bias_mrc1", "bias_mrc2", "bias_mrc3",
+    "bias_mie", "bias_mib", "bias_men", "bias_mep", "bias_mke", "bias_mkb", "bias_mbn",
+    "bias_mbp", "bias_msn1", "bias_msn2", "bias_msp1", "bias_msp2", "bias_mrn", "bias_mrp",
+    "bias_man1", "bias_man2", "bias_map1", "bias_map2", "bias_min", "bias_mip", "bias_mwn",
+    "bias_mwp", "bias_mgn1", "bias_mgn2", "bias_mgp1", "bias_mgp2", "bias_mqn1", "bias_mqn2",
+    "bias_mqp1", "bias_mqp2", "bias_myn", "bias_myp", "bias_mdn", "bias_mdp", "bias_mhead",
+    "bias_mfollow", "bias_mtn", "bias_mtp", "bias_mhp", "bias_mhd", "bias_miref", "bias_mpoff",
+    "bias_mfc1", "bias_mfc2", "bias_mfoot", "bias_mbias2", "bias_mc0_0", "bias_mc0_1",
+    "bias_mr1_0", "bias_mr1_1", "bias_mv2", "bias_mv1", "bias_msw1", "bias_msw2", "bias_mref",
+    "bias_mcp", "bias_mcb", "bias_mp1", "bias_mp2", "bias_mp3", "bias_mr3", "bypass_mne",
+    "bypass_mpe", "bypass_mnb", "bypass_mpb", "bypass_mnt1", "bypass_mnt2", "bypass_mpt1",
+    "bypass_mpt2", "bypass_mni1", "bypass_mni2", "bypass_mpi1", "bypass_mpi2", "bypass_ms1",
+    "bypass_ms2", "bypass_ms3",
 )
 
 

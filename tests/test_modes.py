@@ -1,3 +1,6 @@
+import re
+from pathlib import Path
+
 import numpy as np
 import pytest
 
@@ -188,3 +191,24 @@ def test_stress_fails_for_a_device_left_out(tmp_path):
     write_peaks(tmp_path / "stress.txt", peaks)
     with pytest.raises(MeasurementError):
         modes.stress_figures(tmp_path / "stress.txt", ("m1", "switch"))
+
+
+ROOT = Path(__file__).resolve().parents[1]
+
+
+def leaf_transistors(cell, prefix):
+    text = (ROOT / "spice" / f"{cell}.spice").read_text()
+    return {f"{prefix}_{line.split()[0][1:].lower()}" for line in text.splitlines() if line.startswith("XM")}
+
+
+def test_mode_stress_deck_judges_every_switched_device():
+    deck = (ROOT / "benches" / "mode_stress.sp").read_text()
+    listed = [name for line in deck.splitlines() if line.startswith("set devices = (")
+              for name in line.split("(", 1)[1].rsplit(")", 1)[0].split() if name != "$devices"]
+    assert len(listed) == len(set(listed))
+    assert set(listed) == set(modes.MODE_DEVICES)
+    leaves = leaf_transistors("lna_bias", "bias") | leaf_transistors("lna_bypass", "bypass")
+    assert len(leaves) > 40
+    assert leaves <= set(listed), sorted(leaves - set(listed))
+    terminals = set(re.findall(r"^let (\w+)_[dgsb] = ", deck, re.M))
+    assert set(listed) <= terminals
