@@ -1,24 +1,45 @@
-"""The lna_stage1 leaf: the M1/M2 finger array between Cin and Ccas, the blocker clamp and the bypass bank."""
+"""The lna_stage1 leaf: the M1/M2 finger array between Cin and Ccas, the gate shunt, the blocker clamp and the bypass bank."""
 
-from prims import Box, Drawing, bar_tie, isolated_pwell, mim, mos_row, res_high_po, resistor_marks, snap, tap_ring, via
+from prims import (Box, Drawing, bar_tie, isolated_pwell, mim, mos_row, res_high_po, resistor_marks, snap, tap_ring,
+                   trim_columns, via)
 
 UNIT = 30.0
 PITCH = 32.0
 FINGER = 5.0
 LENGTH = 0.15
 GROUPS = 32
-CLEAR = 1.4        # unrelated met3 from a capm edge, which Magic's capm.11 holds to 1.34 um
+HEAD_ROWS = 3      # licon rows in each of M1's top heads
+LANE = 2.5         # met2 from M1's heads round each end of the row to its gate strip
 
 
 def pair(drawing, x, y):
-    """M1 and M2 in the order M1 M2 M2 M1, so each mid column is shared, with a shorted dummy at each end."""
-    gates = ["src#left"] + ["gate", "vcas", "vcas", "gate"] * GROUPS + ["src#right"]
+    """M1 and M2 in the order M1 M2 M2 M1, so each mid column is shared, with a shorted dummy at each end.
+
+    M1 has its bar below the row and heads above it, under M2's bar. out's bus runs between
+    src and mid, away from both of M1's gate straps.
+    """
+    gates = ["src#left"] + ["gate", "vcas_gate", "vcas_gate", "gate"] * GROUPS + ["src#right"]
     columns = ["src", "src"] + ["mid", "out", "mid", "src"] * GROUPS + ["src"]
     row = mos_row(drawing, x, y, FINGER, LENGTH, gates, columns,
-                  buses={"below": ["gate"], "order": ["src", "mid", "out"]}, bus_height=1.2, bus_space=0.5)
+                  buses={"below": ["gate"], "order": ["src", "out", "mid"]}, bus_height=1.2, bus_space=0.5,
+                  heads={"gate": HEAD_ROWS})
     for key, index in (("src#left", 0), ("src#right", len(columns) - 1)):
         bar_tie(drawing, row, index, row.bars[key])
     return row
+
+
+def shunt(drawing, x, y):
+    """XMshunt from gate to gnd, its bar on hold below the row, in its own substrate ring."""
+    columns = ["gnd", "gate"] * 6 + ["gnd"]
+    row = mos_row(drawing, x, y, FINGER, LENGTH, ["hold"] * 12, columns,
+                  buses={"below": ["hold"], "order": ["gnd", "gate"]}, bus_height=1.8, bus_space=0.4)
+    trim_columns(drawing, row)
+    ring = tap_ring(drawing, row.outline.grow(0.6))
+    bus = row.buses["gnd"]
+    for side in (ring.left, ring.right - 0.41):
+        via(drawing, Box(side, bus.bottom, side + 0.41, bus.top), "met1", "met2")
+    drawing.rect("met2", Box(ring.left, bus.bottom, ring.right, bus.top))
+    return row, ring
 
 
 def clamp(drawing, x, y):
@@ -49,7 +70,7 @@ def draw():
 
     # MIM grid: row 0 below the pair, rows 1 to 3 above it, one slot of row 0 left free
     band = UNIT + 3.2                 # diffusion bottom of the pair
-    upper = band + FINGER + 3.3       # capm bottom of row 1
+    upper = band + FINGER + 4.3       # capm bottom of row 1
     slot_left, slot_right = PITCH + UNIT, 3 * PITCH
     for column in range(8):
         for row in range(4):
@@ -69,22 +90,33 @@ def draw():
     d.rect("met4", Box(0.1, 0.1, PITCH + UNIT - 0.1, UNIT - 0.1))
     d.rect("met4", Box(gate_strip.left, UNIT - 0.2, gate_strip.right, gate_strip.top))
 
-    vcas_bar = row.bars["vcas"]
-    vcas_strip = Box(vcas_bar.left, band + FINGER + 0.85, vcas_bar.right, band + FINGER + 1.75)
-    d.rect("met1", Box(vcas_bar.left, vcas_bar.bottom, vcas_bar.right, vcas_strip.top))
-    via(d, vcas_strip, "met1", "met4")
+    # M1's heads, strapped in met1 and met2 and taken round both ends of the row in met2
+    # The strap stops at met2, since met3 there added 7 fF from the gate to M2's gate, mid and out.
+    heads = row.heads["gate"]
+    via(d, heads, "met1", "met2")
+    lanes = [Box(x0 - 0.45 - LANE, gate_strip.bottom, x0 - 0.45, heads.top),
+             Box(right + 0.45, gate_strip.bottom, right + 0.45 + LANE, heads.top)]
+    for lane in lanes:
+        d.rect("met2", lane)
+    d.rect("met2", Box(lanes[0].left, heads.bottom, lanes[1].right, heads.top))
+    d.rect("met2", Box(lanes[0].left, gate_strip.bottom, lanes[1].right, gate_strip.top))
+
+    # vcas_gate from M2's bar; the decap's plates stay on vcas, one strap away
+    cascode_bar = row.bars["vcas_gate"]
+    cascode_strip = Box(cascode_bar.left, cascode_bar.top + 0.16, cascode_bar.right, cascode_bar.top + 1.06)
+    d.rect("met1", Box(cascode_bar.left, cascode_bar.bottom, cascode_bar.right, cascode_strip.top))
+    via(d, cascode_strip, "met1", "met4")
     d.rect("met4", Box(0.1, upper + 0.1, PITCH + UNIT - 0.1, upper + UNIT - 0.1))
-    d.rect("met4", Box(vcas_strip.left, vcas_strip.bottom, vcas_strip.right, upper + 0.2))
 
     # substrate guard round the pair, tied to the leaf ring on the left
-    guard = tap_ring(d, Box(x0 - 1.2, gate_strip.bottom - 0.35, right + 1.2, vcas_strip.top + 0.35))
+    guard = tap_ring(d, Box(x0 - 1.2, gate_strip.bottom - 0.35, right + 1.2, cascode_strip.top + 0.35))
 
-    # src and out straps over their buses, widened at the ends towards the ports
+    # src out to the left and out to the right, each narrow where it crosses a lane
     src_bus, out_bus = row.buses["src"], row.buses["out"]
     via(d, Box(src_bus.left, src_bus.bottom, src_bus.right - 0.6, src_bus.top), "met2", "met3")
     via(d, Box(out_bus.left + 0.6, out_bus.bottom, out_bus.right, out_bus.top), "met2", "met3")
-    src_port = d.rect("met3", Box(-1.0, band - 0.5, x0 - 0.2, band + FINGER + 0.5))
-    out_wide = d.rect("met3", Box(right + 0.2, band - 0.5, slot_left + CLEAR + 4.1, band + FINGER + 0.5))
+    src_port = d.rect("met3", Box(-1.0, src_bus.bottom - 0.2, x0 - 0.2, src_bus.top + 0.2))
+    d.rect("met3", Box(right + 0.2, out_bus.bottom, lanes[1].right + 0.5, out_bus.top))
 
     # feed resistor beside Cin, gate end up
     feed_x, feed_y = slot_left + 0.8, 4.7
@@ -93,21 +125,45 @@ def draw():
     via(d, feed[0], "li", "met1")
     via(d, feed[1], "li", "met2")
     d.rect("met2", Box(feed_x, feed[1].bottom, feed_x + 0.35, gate_strip.top))
-    d.rect("met2", Box(gate_strip.right - 1.0, gate_strip.bottom, feed_x + 0.35, gate_strip.top))
 
-    # blocker clamp and Rq in the free slot of row 0
-    clamp_row, clamp_ring = clamp(d, out_wide.right + 1.0, 20.5)
+    # gate shunt under the lane's foot, its drains straight up to the gate line
+    shunt_row, shunt_ring = shunt(d, slot_left + 3.3, UNIT - 5.6)
+    gate_bus = shunt_row.buses["gate"]
+    d.rect("met2", Box(lanes[1].left, gate_strip.bottom, gate_bus.right - 0.3, gate_strip.top))
+    d.rect("met2", Box(shunt_row.diff.left, gate_bus.bottom, gate_bus.right - 0.3, gate_strip.top))
+
+    # shunt's ring joined to the pair's guard
+    d.rect("met1", Box(guard.right - 0.41, shunt_ring.top - 0.41, shunt_ring.left + 0.41, guard.bottom + 0.41))
+
+    # blocker clamp in the right of the slot, Rq under it
+    clamp_row, clamp_ring = clamp(d, slot_right - 19.6, 20.5)
     rq_x, rq_y = slot_right - 10.0, 11.2
     rq = res_high_po(d, rq_x, rq_y, 5.73, 0.9)
     resistor_marks(d, Box(rq_x, rq_y - 2.2, rq_x + 5.73, rq_y + 0.9 + 2.2))
     via(d, rq[0], "li", "met4")
     via(d, rq[1], "li", "met3")
 
-    # out: pair, clamp and Rq
+    # out: pair, clamp and Rq, on a spine between the shunt and the clamp
+    out_block = d.rect("met3", Box(lanes[1].right + 0.3, band + 0.5, shunt_ring.right + 3.3, band + FINGER))
     clamp_out = clamp_row.buses["out"]
-    out_spine = d.rect("met3", Box(slot_left + CLEAR, rq[1].bottom, out_wide.right, out_wide.top))
+    out_spine = d.rect("met3", Box(shunt_ring.right + 0.3, rq[1].bottom, out_block.right, out_block.top))
     d.rect("met3", Box(out_spine.left, rq[1].bottom, rq[1].right, rq[1].top))
     d.rect("met3", Box(out_spine.right - 0.5, clamp_out.bottom, clamp_out.left + 0.5, clamp_out.top))
+
+    # shunt's gnd down the slot and along its foot to the bypass bank's plates
+    # In bypass the shunt carries the input branch's current, so it returns in met3 rather
+    # than through the 0.41 um tap rings.
+    gnd_bus = shunt_row.buses["gnd"]
+    via(d, Box(shunt_row.diff.left, gnd_bus.bottom, shunt_row.diff.right, gnd_bus.top), "met2", "met3")
+    d.rect("met3", Box(shunt_row.diff.left, 1.8, shunt_row.diff.right, gnd_bus.top))
+    d.rect("met3", Box(shunt_row.diff.left, 1.8, slot_right, 6.8))
+
+    # hold from the shunt's bar down beside the feed
+    hold_bar = shunt_row.bars["hold"]
+    hold_line = Box(shunt_ring.left + 0.6, -0.2, shunt_ring.left + 1.2, hold_bar.top)
+    via(d, Box(hold_line.left, hold_bar.bottom - 0.2, hold_line.right, hold_bar.top), "met1", "met2")
+    d.rect("met1", Box(hold_line.left, hold_bar.bottom, hold_bar.left + 0.2, hold_bar.top))
+    d.rect("met2", hold_line)
 
     # bypass bank: bottom plates one gnd sheet with Ccas, top plates one vdd sheet
     top = upper + 2 * PITCH + UNIT
@@ -135,9 +191,11 @@ def draw():
     d.pin("met3", Box(20.0, -0.2, 42.0, 1.0), "in")
     d.pin("met3", Box(src_port.left, src_port.bottom, src_port.left + 1.0, src_port.top), "src")
     d.pin("met1", feed[0], "vbias")
-    d.pin("met4", Box(2.0, upper + 20.0, 10.0, upper + 28.0), "vcas")
+    d.pin("met4", Box(cascode_strip.left, upper + 0.1, cascode_strip.left + 6.0, upper + 1.0), "vcas")
+    d.pin("met4", Box(cascode_strip.left, cascode_strip.bottom, cascode_strip.left + 6.0, cascode_strip.top), "vcas_gate")
     d.pin("met3", Box(out_spine.left, 15.0, out_spine.right, 17.0), "out")
     d.pin("met4", Box(8 * PITCH - 12.0, top - 10.0, 8 * PITCH - 4.0, top - 2.0), "vdd")
     d.pin("met1", Box(clamp_ring.left, clamp_ring.bottom, clamp_ring.right, clamp_ring.bottom + 0.41), "clamp")
     d.pin("met1", Box(ring.left, ring.bottom, ring.right, ring.bottom + 0.41), "gnd")
+    d.pin("met2", Box(hold_line.left, hold_line.bottom, hold_line.right, hold_line.bottom + 1.5), "hold")
     return d

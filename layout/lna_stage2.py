@@ -1,9 +1,7 @@
 """lna_stage2 leaf: degenerated cascode, tank clamp, capacitive tap and local bypass."""
 
-import klayout.db as db
-
 from prims import (TAP, Box, Drawing, bar_tie, cut_array, isolated_pwell, mim, mos_row, res_high_po,
-                   resistor_marks, tap_ring, via)
+                   resistor_marks, tap_ring, trim_columns, via)
 
 FINGER = 5.0
 LENGTH = 0.15
@@ -29,26 +27,6 @@ ROW4 = ROW3 + FINGER + 1.4
 WELL_REACH = 3.16     # isolated_pwell past the row outline
 
 
-def trim_columns(d, row):
-    """Cut each column's met1 and mcons back to the span of its own net's bus.
-
-    The li strip still contacts the whole finger. Full-height met1 columns put 81 fF
-    between M4's drain and source (37 fF trimmed), and that much across the cascode
-    drives Rollett K below 1 near 10 GHz in the whole amplifier.
-    """
-    shapes = {key: d.cell.shapes(d.layer(key)) for key in ("met1", "mcon")}
-    for net, metal in row.columns:
-        bus = row.buses[net]
-        area = db.DBox(metal.left, metal.bottom, metal.right, metal.top).enlarged(0.002)
-        for layer in shapes.values():
-            for shape in [shape for shape in layer.each_overlapping(area) if shape.dbbox().inside(area)]:
-                layer.erase(shape)
-        span = Box(metal.left, bus.bottom - 0.1, metal.right, bus.top + 0.1)
-        strip = Box(metal.left + 0.045, span.bottom + 0.06, metal.right - 0.045, span.top - 0.06)
-        mcons = cut_array(d, "mcon", strip, 0.17, 0.19)
-        d.rect("met1", Box(metal.left, mcons.bottom - 0.06, metal.right, mcons.top + 0.06))
-
-
 def capacitor(d, box):
     """A MIM whose capm is box; returns (top met4, bottom met3)."""
     return mim(d, box.left, box.bottom, box.width, box.height)
@@ -58,9 +36,11 @@ def draw():
     d = Drawing("lna_stage2")
 
     # M4 cascode, the reference for everything else
-    m4 = mos_row(d, 0.0, ROW4, FINGER, LENGTH, ["vcas"] * 80,
+    m4 = mos_row(d, 0.0, ROW4, FINGER, LENGTH, ["vcas_gate"] * 80,
                  ["x" if i % 2 == 0 else "tank" for i in range(81)],
                  buses={"order": ["x", "tank"]}, bus_height=1.8, bus_space=0.4)
+    # Full-height met1 columns put 81 fF between M4's drain and source (37 fF trimmed), and
+    # that much across the cascode drives Rollett K below 1 near 10 GHz in the whole amplifier.
     trim_columns(d, m4)
     centre = m4.diff.cx
 
@@ -126,16 +106,17 @@ def draw():
     d.rect("met3", ccas_plate)
     d.rect("met4", Box(ccas[1][0].left, ccas[1][0].bottom, ccas[0][0].right, ccas[0][0].top))
 
-    # vcas from M4's bar over the top of the strip to the decap
-    vcas_bar = m4.bars["vcas"]
-    lift = Box(vcas_bar.left, vcas_bar.bottom, vcas_bar.right, vcas_bar.top + 0.9)
+    # vcas_gate from M4's bar over the top of the strip to a pad above the decap, whose
+    # plates stay on vcas, one strap away
+    cascode_bar = m4.bars["vcas_gate"]
+    lift = Box(cascode_bar.left, cascode_bar.bottom, cascode_bar.right, cascode_bar.top + 0.9)
     d.rect("met1", lift)
-    vcas_line = Box(ccas_plate.left, vcas_bar.top, vcas_bar.right, vcas_bar.top + 0.9)
-    via(d, Box(vcas_bar.left, vcas_line.bottom, vcas_bar.right, vcas_line.top), "met1", "met2")
-    d.rect("met2", vcas_line)
-    vcas_pad = Box(ccas[0][0].right - 1.4, vcas_line.bottom, ccas[0][0].right, vcas_line.top)
-    via(d, vcas_pad, "met2", "met4")
-    d.rect("met4", Box(vcas_pad.left, ccas[0][0].top - 1.0, vcas_pad.right, vcas_pad.top))
+    cascode_pad = Box(ccas[0][0].right - 1.4, cascode_bar.top, ccas[0][0].right, cascode_bar.top + 0.9)
+    cascode_line = Box(cascode_pad.left, cascode_bar.top, cascode_bar.right, cascode_bar.top + 0.9)
+    via(d, Box(cascode_bar.left, cascode_line.bottom, cascode_bar.right, cascode_line.top), "met1", "met2")
+    d.rect("met2", cascode_line)
+    d.rect("met2", Box(cascode_pad.left, cascode_line.bottom, m4.diff.left - 0.6, cascode_line.bottom + 1.5))
+    via(d, cascode_pad, "met2", "met4")
 
     # tank clamp in its isolated p-well, beside M4
     clamp_x = m4.diff.right + 1.0 + WELL_REACH
@@ -218,7 +199,6 @@ def draw():
     clamp_lead = d.rect("met2", Box(ntap.right - 1.0, ring.bottom, ntap.right, clamp_bus.top))
     tank_lead = d.rect("met4", Box(tank_pad.left, ring.bottom, tank_pad.right, tank_pad.top))
     out_lead = d.rect("met4", Box(out_bridge.left, ring.bottom, ledge.right + 0.5, out_bridge.bottom + 0.5))
-    d.rect("met2", Box(ring.left, vcas_line.bottom, vcas_line.left + 0.1, vcas_line.top))
 
     # ground plates down to the ring
     left_side = Box(ring.left, inner.bottom, inner.left, inner.top)
@@ -243,7 +223,8 @@ def draw():
     # ports
     d.pin("met3", Box(in_lead.left, ring.bottom, in_lead.right, ring.bottom + 1.0), "in")
     d.pin("met2", Box(vbias.left, ring.bottom, vbias.right, ring.bottom + 1.0), "vbias")
-    d.pin("met2", Box(ring.left, vcas_line.bottom, ring.left + 1.0, vcas_line.top), "vcas")
+    d.pin("met4", Box(cascode_pad.left, ccas[0][0].top - 1.0, cascode_pad.right, ccas[0][0].top), "vcas")
+    d.pin("met4", cascode_pad, "vcas_gate")
     d.pin("met4", Box(tank_lead.left, ring.bottom, tank_lead.right, ring.bottom + 1.0), "tank")
     d.pin("met4", Box(out_lead.left, ring.bottom, out_lead.right, ring.bottom + 1.0), "out")
     d.pin("met4", Box(sheet.left, sheet.top - 2.0, sheet.left + 2.0, sheet.top), "vdd")

@@ -32,6 +32,12 @@ BAR_GAP = 0.35     # diffusion edge to gate bar, clears an opposite finger's end
 BAR = 0.35         # gate bar height, licon + 0.09 each side
 TAP = 0.41         # tap ring width
 
+POLY_SPACE = 0.21
+
+# poly heads at a finger's free end, offsets from the diffusion edge
+HEAD_POLY = 0.11   # head poly starts past the 0.075 poly to diffusion spacing
+HEAD_CUT = 0.19    # first licon, poly licon to diffusion 0.19
+
 
 def snap(value):
     return round(value / 0.005) * 0.005
@@ -151,12 +157,13 @@ class Row:
     def __init__(self):
         self.columns = []      # (net, Box of met1)
         self.bars = {}         # net -> Box of the met1 bar
+        self.heads = {}        # net -> Box of the met1 strap over its heads
         self.diff = None
         self.outline = None
 
 
 def mos_row(drawing, x, y, width, length, gates, columns, kind="n", lvt=False,
-            buses=None, bus_height=0.6, bus_space=0.3):
+            buses=None, bus_height=0.6, bus_space=0.3, heads=None):
     """One diffusion strip of fingers, left to right.
 
     gates holds each finger's net and columns each source/drain's (one more). The
@@ -164,6 +171,11 @@ def mos_row(drawing, x, y, width, length, gates, columns, kind="n", lvt=False,
     the name is listed in buses["below"]. A name such as "s#left" gives net s a bar of
     its own. buses["order"] lists the column nets that get a met2 bus over the
     diffusion, bottom up, each joined by via1 to its own columns.
+
+    heads maps a gate net to a number of licon rows. Its fingers are then contacted at
+    their free end too, by poly heads that neighbouring fingers of the net share, and
+    one met1 strap over the heads (row.heads[net]). The bars on that side move out past
+    the heads, and two neighbouring fingers of one of those bars share one wide lead.
     """
     if len(columns) != len(gates) + 1:
         raise ValueError("a row needs one more column than gates")
@@ -186,30 +198,64 @@ def mos_row(drawing, x, y, width, length, gates, columns, kind="n", lvt=False,
         metal = drawing.rect("met1", mcons.grow(0.045, 0.06))
         row.columns.append((net, metal))
 
-    # gates and their bars
+    # gates and their bars; the other bars on the heads' side move out past the heads
+    heads = heads or {}
+    heads_above = any(net in below for net in heads)
+    if heads and heads_above != all(net in below for net in heads):
+        raise ValueError(f"{drawing.name}: heads on both sides of one row")
+    moved = max([_head_depth(rows) for rows in heads.values()], default=0.0) + POLY_SPACE
     spans = {}
     for i, net in enumerate(gates):
         gx = x + SD + i * pitch
         spans.setdefault(net, []).append(gx)
     for net, xs in spans.items():
+        lifted = bool(heads) and net not in heads and (net in below) != heads_above
+        gap = moved if lifted else BAR_GAP
         if net in below:
-            top = y - BAR_GAP
+            top = y - gap
             bar = Box(min(xs) - 0.11, top - BAR, max(xs) + length + 0.11, top)
         else:
-            bottom = y + width + BAR_GAP
+            bottom = y + width + gap
             bar = Box(min(xs) - 0.11, bottom, max(xs) + length + 0.11, bottom + BAR)
         drawing.rect("poly", bar)
         for gx in xs:
+            end = HEAD_POLY + 0.01 if net in heads else ENDCAP
             if net in below:
-                drawing.rect("poly", Box(gx, bar.top - 0.01, gx + length, y + width + ENDCAP))
+                drawing.rect("poly", Box(gx, bar.top - 0.01, gx + length, y + width + end))
             else:
-                drawing.rect("poly", Box(gx, y - ENDCAP, gx + length, bar.bottom + 0.01))
+                drawing.rect("poly", Box(gx, y - end, gx + length, bar.bottom + 0.01))
+        if lifted:
+            # neighbouring fingers share one lead past the heads
+            for first, last in [run for run in _runs(xs, pitch) if run[1] > run[0]]:
+                if net in below:
+                    drawing.rect("poly", Box(first, bar.top - 0.01, last + length, y - ENDCAP))
+                else:
+                    drawing.rect("poly", Box(first, y + width + ENDCAP, last + length, bar.bottom + 0.01))
         licons = cut_array(drawing, "licon", bar.grow(-0.08, -0.09), 0.17, 0.17)
         strap = drawing.rect("li", licons.grow(0.08))
         drawing.rect("npc", bar.grow(0.1, 0.05))
         mcons = cut_array(drawing, "mcon", strap.grow(-0.03, 0.0), 0.17, 0.19)
         metal = drawing.rect("met1", mcons.grow(0.06, 0.08))
         row.bars[net] = metal
+
+    # poly heads at the free ends
+    for net, rows in heads.items():
+        if heads_above:
+            keep = max(metal.top for _, metal in row.columns) + 0.14
+            row.heads[net] = _heads(drawing, spans[net], pitch, length, rows, y + width, 1, keep)
+        else:
+            keep = min(metal.bottom for _, metal in row.columns) - 0.14
+            row.heads[net] = _heads(drawing, spans[net], pitch, length, rows, y, -1, keep)
+
+    # One npc over the heads and the moved bars, whose own npc would sit closer than npc.2's 0.27 um
+    if heads:
+        reach = list(row.heads.values()) + [bar for net, bar in row.bars.items()
+                                            if net not in heads and (net in below) != heads_above]
+        left, right = min(box.left for box in reach) - 0.1, max(box.right for box in reach) + 0.1
+        if heads_above:
+            drawing.rect("npc", Box(left, y + width + HEAD_CUT - 0.1, right, y + width + moved + BAR + 0.05))
+        else:
+            drawing.rect("npc", Box(left, y - moved - BAR - 0.05, right, y - HEAD_CUT + 0.1))
 
     gate_area = Box(x + SD, y - ENDCAP, x + total - SD, y + width + ENDCAP)
     if lvt:
@@ -232,9 +278,69 @@ def mos_row(drawing, x, y, width, length, gates, columns, kind="n", lvt=False,
                     spot = Box(metal.left, bus.bottom, metal.right, bus.top)
                     cut_array(drawing, "via", spot, 0.15, 0.17, margin=0.055)
     row.outline = diff.join(gate_area)
-    for bar in row.bars.values():
+    for bar in list(row.bars.values()) + list(row.heads.values()):
         row.outline = row.outline.join(bar)
     return row
+
+
+def _runs(xs, pitch):
+    """Fingers one pitch apart, as (first, last) left edges; a lone finger is a run of one."""
+    runs = []
+    for gx in sorted(xs):
+        if runs and abs(gx - runs[-1][1] - pitch) < 1e-6:
+            runs[-1][1] = gx
+        else:
+            runs.append([gx, gx])
+    return [tuple(run) for run in runs]
+
+
+def _head_depth(rows):
+    """Far edge of a head's poly from the diffusion: the last licon row and 0.08 um."""
+    return HEAD_CUT + 0.34 * rows - 0.17 + 0.08
+
+
+def _heads(drawing, xs, pitch, length, rows, edge, direction, keep):
+    """Contacted poly heads past edge (direction 1 up, -1 down), one per run of
+    neighbouring fingers, and the met1 strap over their mcons, which must stay beyond
+    keep to clear the columns' met1. The strap is kept that narrow because it lies over
+    the leads of the other gate."""
+    def span(near, far):
+        low, high = edge + direction * near, edge + direction * far
+        return min(low, high), max(low, high)
+
+    straps = []
+    for first, last in _runs(xs, pitch):
+        # a lone finger widens to one licon with 0.05 um each side, a shared head by 0.01 um
+        grow = 0.06 if first == last else 0.01
+        low, high = span(HEAD_POLY, _head_depth(rows))
+        head = drawing.rect("poly", Box(first - grow, low, last + length + grow, high))
+        low, high = span(HEAD_CUT, _head_depth(rows) - 0.08)
+        licons = cut_array(drawing, "licon", Box(head.left + 0.05, low, head.right - 0.05, high), 0.17, 0.17)
+        pad = drawing.rect("li", licons.grow(0.08, 0.0))
+        mcons = cut_array(drawing, "mcon", pad, 0.17, 0.19)
+        straps.append(mcons.grow(0.06))
+    strap = Box(min(box.left for box in straps), min(box.bottom for box in straps),
+                max(box.right for box in straps), max(box.top for box in straps))
+    if (strap.bottom < keep) if direction > 0 else (strap.top > keep):
+        raise ValueError(f"{drawing.name}: the columns' met1 leaves no room for a strap over {rows} licon rows")
+    return drawing.rect("met1", strap)
+
+
+def trim_columns(drawing, row):
+    """Cut each column's met1 and mcons back to the span of its own net's bus, which
+    lowers the capacitance between neighbouring columns. The li strip still contacts
+    the whole finger."""
+    shapes = {key: drawing.cell.shapes(drawing.layer(key)) for key in ("met1", "mcon")}
+    for index, (net, metal) in enumerate(row.columns):
+        bus = row.buses[net]
+        area = db.DBox(metal.left, metal.bottom, metal.right, metal.top).enlarged(0.002)
+        for layer in shapes.values():
+            for shape in [shape for shape in layer.each_overlapping(area) if shape.dbbox().inside(area)]:
+                layer.erase(shape)
+        span = Box(metal.left, bus.bottom - 0.1, metal.right, bus.top + 0.1)
+        strip = Box(metal.left + 0.045, span.bottom + 0.06, metal.right - 0.045, span.top - 0.06)
+        mcons = cut_array(drawing, "mcon", strip, 0.17, 0.19)
+        row.columns[index] = (net, drawing.rect("met1", Box(metal.left, mcons.bottom - 0.06, metal.right, mcons.top + 0.06)))
 
 
 def bar_tie(drawing, row, column, bar):

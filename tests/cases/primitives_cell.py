@@ -17,6 +17,24 @@ d.pin("met2", Box(row.buses["d"].right - 0.5, row.buses["d"].bottom, row.buses["
 d.pin("met1", row.bars["g1"], "g1")
 d.pin("met1", row.bars["g2"], "g2")
 
+# the same stack with the lower gate contacted at both ends, its heads strapped round the row end
+row = mos_row(d, 24, 0, 2.0, 0.15, ["s#l"] + ["g4", "g5", "g5", "g4"] * 2 + ["s#r"],
+              ["s2", "s2"] + ["m2", "d2", "m2", "s2"] * 2 + ["s2"],
+              buses={"below": ["g4"], "order": ["s2", "m2", "d2"]}, bus_height=0.4, bus_space=0.2, heads={"g4": 3})
+for key, column in (("s#l", 0), ("s#r", 10)):
+    bar_tie(d, row, column, row.bars[key])
+strap, bar = row.heads["g4"], row.bars["g4"]
+via(d, strap, "met1", "met2")
+lane = Box(row.diff.left - 1.2, bar.bottom, row.diff.left - 0.45, strap.top)
+d.rect("met2", lane)
+d.rect("met2", Box(lane.left, strap.bottom, strap.left + 0.2, strap.top))
+d.rect("met1", Box(lane.left, bar.bottom, bar.left + 0.2, bar.top))
+via(d, Box(lane.left, bar.bottom, lane.right, bar.top), "met1", "met2")
+d.pin("met2", Box(row.buses["s2"].left, row.buses["s2"].bottom, row.buses["s2"].left + 0.5, row.buses["s2"].top), "s2")
+d.pin("met2", Box(row.buses["d2"].right - 0.5, row.buses["d2"].bottom, row.buses["d2"].right, row.buses["d2"].top), "d2")
+d.pin("met1", bar, "g4")
+d.pin("met1", row.bars["g5"], "g5")
+
 # pfet_lvt in its n-well
 prow = mos_row(d, 0, 5, 1.5, 0.35, ["g3", "g3"], ["vdd", "o", "vdd"], kind="p", lvt=True,
                buses={"order": ["vdd", "o"]}, bus_height=0.4, bus_space=0.2)
