@@ -29,13 +29,14 @@ Xreturn_in gnd_in_core gnd_in ground_return scale={return_scale}
 * M1's gate poly sits in series with Lg, Cin and Cgs, so its model goes at the stage
 * input. M2's sits between its gate and the cascode decap, which the leaf brings out.
 * Each gate model takes the drawn fingers and the licons of its bars. M1 is contacted at
-* both ends, a bar of 165 licons on either side of the row, because at one end its 11 ohm
-* costs about 0.5 dB of noise figure. M2, M3 and M4 keep the one bar that they have.
+* both ends, its bar of 165 licons below the row and 192 in the heads above it, because
+* at one end its 11 ohm costs about 0.5 dB of noise figure. M2, M3 and M4 keep the one
+* bar that they have, M2's behind a lead of about 1.3 um a finger past M1's heads.
 Xmatch rf_in gate1 src1 gnd_in_core gnd_core lna_match
-Xrg1 gate1 in1 gate_resistance fingers=64 width=5 length=0.15 ends={gate1_ends} contacts={165 * gate1_ends}
+Xrg1 gate1 in1 gate_resistance fingers=64 width=5 length=0.15 ends={gate1_ends} contacts={gate1_ends == 2 ? 357 : 165}
 + scale={gate_scale}
 Xs1 in1 src1 vbias1_s1 vcas_s1 gate2 d1 vdd_s1 clamp1 gnd_core hold lna_stage1
-Xrg2 vcas_s1 gate2 gate_resistance fingers=64 width=5 length=0.15 ends=1 contacts=162 scale={gate_scale}
+Xrg2 vcas_s1 gate2 gate_resistance fingers=64 width=5 length=0.15 lead=1.31 ends=1 contacts=162 scale={gate_scale}
 * L1 resonates d1 with the blocker clamp's capacitance, which 12.5 nH did not allow for
 XL1 d1 vdd_core coil ind=10n
 Xesl1 vdd_core vdd_s1 bypass_esl scale={esl_scale}
