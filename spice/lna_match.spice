@@ -3,7 +3,7 @@
 .subckt lna_match pad gate src gnd_in gnd
 Xpad pad gnd rf_pad scale={pad_scale}
 * Lg resonates M1's gate capacitance together with Ls and the gnd_in return
-Xlg pad gate coil ind=8.8n
+Xlg pad gate coil ind={lg}
 * Ls plus the 0.3 nH return gives the 50 ohm real part
 Xls src gnd_in coil ind=0.36n
 .ends lna_match

@@ -11,6 +11,12 @@
 * Contacted ends of M1's gate fingers, 2 as planned and 1 as the third release drew them
 .param gate1_ends=2
 
+* Off-core coils, centred on the extracted leaves with the bypass switches present
+* Lg came down from 8.8 nH for the shunt, M1's second gate contacts and the switches at
+* the pad, L1 from 10 nH for the drawn d1. L2 stays at 4.4 nH, the best for S21 at ff_hot
+* and for the bypass through the off tank.
+.param lg=7.6n l1=9n l2=4.4n
+
 .subckt lna rf_in rf_out vdd gnd gnd_in iref en bypass
 Xamp rf_in rf_out vdd gnd gnd_in iref en bypass d1 d1 vdd_core lna_open
 .ends lna
@@ -37,8 +43,7 @@ Xrg1 gate1 in1 gate_resistance fingers=64 width=5 length=0.15 ends={gate1_ends} 
 + scale={gate_scale}
 Xs1 in1 src1 vbias1_s1 vcas_s1 gate2 d1 vdd_s1 clamp1 gnd_core hold lna_stage1
 Xrg2 vcas_s1 gate2 gate_resistance fingers=64 width=5 length=0.15 lead=1.31 ends=1 contacts=162 scale={gate_scale}
-* L1 resonates d1 with the blocker clamp's capacitance, which 12.5 nH did not allow for
-XL1 d1 vdd_core coil ind=10n
+XL1 d1 vdd_core coil ind={l1}
 Xesl1 vdd_core vdd_s1 bypass_esl scale={esl_scale}
 * each blocker clamp has its own wire to the coils' supply end
 Xesl_clamp1 vdd_core clamp1 bypass_esl scale={esl_scale}
@@ -48,8 +53,7 @@ Xesl_clamp1 vdd_core clamp1 bypass_esl scale={esl_scale}
 Xrg3 in2 in2_s2 gate_resistance fingers=24 width=5 length=0.15 ends=1 contacts=30 scale={gate_scale}
 Xs2 in2_s2 vbias2_s2 vcas_s2 gate4 tank rf_out vdd_s2 clamp2 gnd_core lna_stage2
 Xrg4 vcas_s2 gate4 gate_resistance fingers=80 width=5 length=0.15 ends=1 contacts=103 scale={gate_scale}
-* 4.4 nH, from 5 nH, for the tank clamp's capacitance
-XL2 tank vdd_core coil ind=4.4n
+XL2 tank vdd_core coil ind={l2}
 Xesl2 vdd_core vdd_s2 bypass_esl scale={esl_scale}
 Xesl_clamp2 vdd_core clamp2 bypass_esl scale={esl_scale}
 Xpad_out rf_out gnd_core rf_pad scale={pad_scale}
