@@ -44,14 +44,16 @@ XRGB3_3 gate3_3 gate3_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
 XRGB3_4 gate3_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
 
 * series switches
-* About 7 ohm each at tt and 9 ohm at ss_cold, where the 20 mA peak of +10 dBm drops
-* 0.21 V, far inside the 0.7 V of overdrive. The off tap is only 20 to 40 ohm across the
-* band, so a wider path raises S21 but costs S11 at 2.40 GHz, and a narrower one the
-* reverse. Each sits in its own isolated p-well over deep n-well, with its body behind
-* 22 kohm and its gate behind its divider, so both follow the channel's swing at
-* 2.44 GHz. The rf_in and rf_out sides take the fewer diffusion columns.
-XMS1 rf_in gate1 mid body1 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
-XMS2 rf_out gate2 mid body2 sky130_fd_pr__nfet_01v8 w=120 l=0.15 nf=24 ad=17.4 as=18.85 pd=126.96 ps=137.54
+* About 8 ohm each at tt and 11 ohm at ss_cold, where the 20 mA peak of +10 dBm drops
+* 0.22 V, far inside the 0.7 V of overdrive. The off tap is only 16 to 70 ohm across the
+* band and corners, so the width sets where bypass S21 falls in its window: 120 um left
+* 0.2 dB under the -3 dB top at ff_cold, 100 um leaves 0.5 dB there and 0.8 dB over
+* the -9 dB floor at ff_hot. Each sits in its own isolated p-well over deep n-well,
+* with its body behind 22 kohm and its gate behind its divider, so both follow the
+* channel's swing at 2.44 GHz. The rf_in and rf_out sides take the fewer diffusion
+* columns.
+XMS1 rf_in gate1 mid body1 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
+XMS2 rf_out gate2 mid body2 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38
 XRW1 body1 mid gnd sky130_fd_pr__res_high_po w=0.35 l=21
 XRW2 body2 mid gnd sky130_fd_pr__res_high_po w=0.35 l=21
 
