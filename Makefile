@@ -4,7 +4,7 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
-BENCHES := sp noise p1db tran loop blocker bypass modes mode_stress model
+BENCHES := sp noise p1db tran loop blocker bypass_sp bypass modes mode_stress model
 
 LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
 
@@ -80,7 +80,7 @@ test: build/setup.stamp
 # The shortest bench of each block and the mode benches at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ss_cold_low,ff_hot_high,ff_cold_low,ss_hot_high,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot
 crossings: build/setup.stamp extract
-	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker bypass modes mode_stress --corner $(CROSSINGS) --samples 0 --out build/crossings -j 8
+	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker bypass_sp bypass modes mode_stress --corner $(CROSSINGS) --samples 0 --out build/crossings -j 8
 	@cat build/crossings/spec/table.md
 
 # Supply power over 60 mismatch samples at tt (a design run, not in CI)

@@ -1,4 +1,4 @@
-LNA in bypass: S-parameters, compression, two-tone intermodulation and device stress
+LNA in bypass: compression, two-tone intermodulation and device stress
 .include ../spice/lna.spice
 
 Vdd vdd 0 {vdd}
@@ -6,8 +6,7 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 0
 Xlna rf_in rf_out vdd 0 0 iref en bypass lna
 
-* Mode pins, each from a CMOS driver's 1 kohm. The S-parameters take the DC level. The
-* stepped sweep starts in off mode and enters bypass at 1 ns with 0.2 ns edges, and the
+* Mode pins, each from a CMOS driver's 1 kohm. The stepped sweep starts in off mode and enters bypass at 1 ns with 0.2 ns edges, and the
 * two-tone runs start in bypass, because the gates' settling would leak into the spectrum.
 .param start_high=0
 Ven en_drive 0 dc {vdd} pwl(0 {start_high * vdd} 1n {start_high * vdd} 1.2n {vdd})
@@ -77,11 +76,6 @@ V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set wr_singlescale
 set wr_vecnames
-sp dec 100 0.1e9 10e9
-wrdata bypass_sp_wide.txt S_1_1 S_2_1 S_1_2 S_2_2
-sp lin 41 2.40e9 2.48e9
-wrdata bypass_sp_band.txt S_1_1 S_2_1 S_1_2 S_2_2
-
 tran 2p 540n 0 16p
 let out = v(rf_out)
 

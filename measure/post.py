@@ -362,12 +362,18 @@ BYPASS_STRESS_DBM = 10.0
 BYPASS_STRESS_SLACK_DB = 0.2
 
 
-def bypass_figures(folder, low=2.40e9, high=2.48e9):
-    """S-parameters, compression, two-tone IIP3 and device stress in bypass."""
+def bypass_sp_figures(folder, low=2.40e9, high=2.48e9):
+    """S-parameters in bypass across the band."""
+    band = read_table(folder / "bypass_sp_band.txt", SP_VECTORS)
+    read_table(folder / "bypass_sp_wide.txt", SP_VECTORS)
+    return rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"], low, high)
+
+
+def bypass_figures(folder):
+    """Compression, two-tone IIP3 and device stress in bypass."""
     windows = read_windows(folder / "bypass_windows.txt",
                            ("tone_freq", "stress_start", "stress_stop", "pair_low", "pair_high", "record"))
-    band = read_table(folder / "bypass_sp_band.txt", SP_VECTORS)
-    figures = rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"], low, high)
+    figures = {}
 
     frequency = windows["tone_freq"]
     power, gain, wave, _ = compression_sweep(folder, frequency, "bypass_sweep.txt")
@@ -434,6 +440,7 @@ BENCHES = {
     "two_tone": two_tone_figures,
     "modes": modes.modes_figures,
     "mode_stress": modes.mode_stress_figures,
+    "bypass_sp": bypass_sp_figures,
     "bypass": bypass_figures,
 }
 

@@ -29,6 +29,7 @@ def write_band(folder, rising=True):
         columns += [value.real, value.imag]
     names = ["frequency"] + [name for name in ("S_1_1", "S_2_1", "S_1_2", "S_2_2") for _ in range(2)]
     write_table(folder / "bypass_sp_band.txt", names, np.column_stack(columns))
+    write_table(folder / "bypass_sp_wide.txt", names, np.column_stack(columns))
 
 
 def write_sweep(folder, peaks=None, drop=(), held_dbm=10.0):
@@ -96,8 +97,8 @@ def synthetic_bypass(folder, rising=True, peaks=None, drop=(), held_dbm=10.0, le
 
 @pytest.mark.parametrize("rising", [True, False])
 def test_bypass_band_in_either_order(tmp_path, rising):
-    synthetic_bypass(tmp_path, rising=rising)
-    figures = post.bypass_figures(tmp_path)
+    write_band(tmp_path, rising=rising)
+    figures = post.bypass_sp_figures(tmp_path)
     assert figures["s21_min_db"] == pytest.approx(-8.0)
     assert figures["s21_max_db"] == pytest.approx(-6.0)
     assert figures["s11_max_db"] == pytest.approx(-11.0, abs=1e-6)
@@ -157,8 +158,7 @@ def test_bypass_refuses_a_broken_run(tmp_path, change):
         post.bypass_figures(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["bypass_sp_band.txt", "bypass_sweep.txt", "bypass_two_tone_high.txt",
-                                  "bypass_windows.txt"])
+@pytest.mark.parametrize("name", ["bypass_sweep.txt", "bypass_two_tone_high.txt", "bypass_windows.txt"])
 def test_bypass_refuses_a_missing_file(tmp_path, name):
     synthetic_bypass(tmp_path)
     (tmp_path / name).unlink()
@@ -166,13 +166,27 @@ def test_bypass_refuses_a_missing_file(tmp_path, name):
         post.bypass_figures(tmp_path)
 
 
-@pytest.mark.parametrize("name, line", [("bypass_sp_band.txt", 7), ("bypass_sweep.txt", 900),
-                                        ("bypass_two_tone_low.txt", 30000)])
+@pytest.mark.parametrize("name", ["bypass_sp_band.txt", "bypass_sp_wide.txt"])
+def test_bypass_sp_refuses_a_missing_file(tmp_path, name):
+    write_band(tmp_path)
+    (tmp_path / name).unlink()
+    with pytest.raises(MeasurementError, match="no such file"):
+        post.bypass_sp_figures(tmp_path)
+
+
+@pytest.mark.parametrize("name, line", [("bypass_sweep.txt", 900), ("bypass_two_tone_low.txt", 30000)])
 def test_bypass_refuses_a_garbled_file(tmp_path, name, line):
     synthetic_bypass(tmp_path)
     garble(tmp_path / name, line)
     with pytest.raises(MeasurementError):
         post.bypass_figures(tmp_path)
+
+
+def test_bypass_sp_refuses_a_garbled_band(tmp_path):
+    write_band(tmp_path)
+    garble(tmp_path / "bypass_sp_band.txt", 7)
+    with pytest.raises(MeasurementError):
+        post.bypass_sp_figures(tmp_path)
 
 
 def test_bypass_leaves_out_iip3_when_im3_is_not_cubic(tmp_path, capsys):
@@ -182,7 +196,6 @@ def test_bypass_leaves_out_iip3_when_im3_is_not_cubic(tmp_path, capsys):
     assert "iip3_dbm" not in figures
     assert figures["im3_slope"] == pytest.approx(5.0, abs=0.05)
     assert figures["fundamental_slope"] == pytest.approx(1.0, abs=0.01)
-    assert figures["s21_min_db"] == pytest.approx(-8.0)
     assert figures["icp1_dbm"] == pytest.approx(12.0, abs=0.05)
     assert "iip3_dbm left out: two-tone: IM3 rises 5.0" in capsys.readouterr().err
 
@@ -216,4 +229,6 @@ def test_main_runs_the_bypass_post(tmp_path, capsys):
     assert post.main(["post", "bypass", str(tmp_path)]) == 0
     lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["icp1_dbm"]) == pytest.approx(12.0, abs=0.05)
+    assert post.main(["post", "bypass_sp", str(tmp_path)]) == 0
+    lines = dict(line.split(" = ") for line in capsys.readouterr().out.splitlines())
     assert float(lines["s21_min_db"]) == pytest.approx(-8.0)
