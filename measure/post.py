@@ -419,6 +419,9 @@ def bypass_figures(folder):
     figures["two_tone_gain_db"] = lower.fundamental_dbm[0] - lower.input_dbm
     figures["im3_slope"] = max(im3, key=lambda slope: abs(slope - 3))
     figures["fundamental_slope"] = max(fundamental, key=lambda slope: abs(slope - 1))
+    # Each level's own intercept, for the record: no row judges it, because it holds
+    # only where IM3 rises 3 dB per dB
+    figures["iip3_single_dbm"] = min(lower.iip3_dbm, upper.iip3_dbm)
     try:
         spectrum.check_slopes(lower, upper)
     except MeasurementError as error:

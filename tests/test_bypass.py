@@ -110,6 +110,7 @@ def test_bypass_compression_and_intercept(tmp_path):
     assert figures["gain_small_db"] == pytest.approx(-7.0, abs=0.01)
     assert figures["icp1_dbm"] == pytest.approx(12.0, abs=0.05)
     assert figures["iip3_dbm"] == pytest.approx(cubic_iip3_dbm(), abs=0.1)
+    assert figures["iip3_single_dbm"] == pytest.approx(cubic_iip3_dbm(), abs=0.1)
     assert figures["im3_slope"] == pytest.approx(3.0, abs=0.05)
     assert figures["two_tone_dbm"] == pytest.approx(-10.0, abs=0.01)
     # each fundamental is a1 A + (9/4) a3 A^3 with both tones at A
@@ -194,6 +195,10 @@ def test_bypass_leaves_out_iip3_when_im3_is_not_cubic(tmp_path, capsys):
     synthetic_bypass(tmp_path, coefficients=(0.0, A1, 0.0, 0.0, 0.0, -0.02))
     figures = post.bypass_figures(tmp_path)
     assert "iip3_dbm" not in figures
+    # the lower level's own intercept: IM3 5 dB per dB steeper leaves the higher one lower
+    *fifth, _ = post.two_tone_pair(tmp_path, "bypass_two_tone", *PAIR, 50e-9, check=False)
+    assert figures["iip3_single_dbm"] == pytest.approx(min(r.iip3_dbm for r in fifth), abs=1e-6)
+    assert fifth[1].iip3_dbm < fifth[0].iip3_dbm
     assert figures["im3_slope"] == pytest.approx(5.0, abs=0.05)
     assert figures["fundamental_slope"] == pytest.approx(1.0, abs=0.01)
     assert figures["icp1_dbm"] == pytest.approx(12.0, abs=0.05)
