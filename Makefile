@@ -49,7 +49,7 @@ pictures: gds
 
 # Datasheet plots into doc/plots/ from a run folder of signoff (outside CI). The two-tone
 # plot needs the model's spectrum and a transistor two-tone spectrum, and fails without them.
-PLOTS ?= sp nf compression blocker two-tone
+PLOTS ?= sp nf compression blocker two-tone bypass modes
 PLOTS_RUN ?= build/signoff/lna
 PLOTS_RUN_NAME ?= whole run of signoff/lna.toml in $(PLOTS_RUN)
 NOISE_RUN ?= $(PLOTS_RUN)

@@ -1,5 +1,5 @@
 #!/usr/bin/env python3
-"""The datasheet's tables of rows and blocker figures, from one whole run of signoff.
+"""The datasheet's tables of rows and bench figures, from one whole run of signoff.
 
 Usage: python3 doc/datasheet_tables.py RUN --run-name NAME [--config CONFIG] [--into FILE]
 Prints the tables as RST, or with --into replaces each between its markers in FILE.
@@ -8,6 +8,7 @@ Prints the tables as RST, or with --into replaces each between its markers in FI
 import argparse
 import csv
 import json
+import math
 import re
 import sys
 from pathlib import Path
@@ -189,6 +190,166 @@ def model_table(run, run_name, config):
     return list_table(title, header, lines)
 
 
+_NOTE = re.compile(r"^note: ")
+_FIGURE = re.compile(r"^([a-z_][a-z0-9_]*) = (\S+)$")
+_POST_FAILED = re.compile(r"^measure\.post \w+: ")
+
+
+def post_figures(folder):
+    """The figures in one bench's post.log, or none with the reason where the post failed.
+
+    Every other line must be a note, so a garbled log fails.
+    """
+    path = Path(folder) / "post.log"
+    if not path.is_file():
+        return {}, f"{path}: no such file"
+    figures, failure = {}, None
+    for number, line in enumerate(path.read_text().splitlines(), start=1):
+        line = line.strip()
+        if not line or _NOTE.match(line):
+            continue
+        if _POST_FAILED.match(line):
+            failure = f"{path}: {line}"
+            continue
+        match = _FIGURE.match(line)
+        try:
+            value = float(match.group(2)) if match else math.nan
+        except ValueError:
+            value = math.nan
+        if not math.isfinite(value):
+            raise MeasurementError(f"{path}:{number}: not a figure: {line[:60]}")
+        figures[match.group(1)] = value
+    if failure and figures:
+        raise MeasurementError(f"{failure}, after printing figures")
+    if not figures and not failure:
+        failure = f"{path}: no figures"
+    return figures, failure
+
+
+LEAVES = {"bias": "lna_bias", "bypass": "lna_bypass"}
+DEVICES = {"m1": "M1", "m2": "M2", "m3": "M3", "m4": "M4", "c1": "stage-1 clamp", "clamp1": "stage-1 clamp",
+           "c2": "stage-2 clamp", "clamp2": "stage-2 clamp", "shunt": "stage-1 gate shunt",
+           "gateshunt": "stage-1 gate shunt", "series1": "lna_bypass XMS1", "series2": "lna_bypass XMS2",
+           "midshunt": "lna_bypass XMS3"}
+
+
+def terminal_name(name):
+    """A terminal pair such as bias_mhc1_gb or m4_ds, as the datasheet names it."""
+    device, _, pair = name.rpartition("_")
+    leaf, _, instance = device.partition("_")
+    if device in DEVICES and pair in TERMINALS:
+        return f"{DEVICES[device]} {TERMINALS[pair]}"
+    if leaf in LEAVES and instance and pair in TERMINALS:
+        return f"{LEAVES[leaf]} X{instance.upper()} {TERMINALS[pair]}"
+    raise MeasurementError(f"no device and pair in '{name}'")
+
+
+def greatest_peak(figures, where):
+    """The terminal pair whose peak is the bench's stress_v."""
+    peaks = {name[:-len("_peak_v")]: value for name, value in figures.items() if name.endswith("_peak_v")}
+    if not peaks:
+        raise MeasurementError(f"{where}: no terminal peaks")
+    worst = max(peaks, key=peaks.get)
+    if not math.isclose(peaks[worst], figures.get("stress_v", math.nan), rel_tol=1e-5):
+        raise MeasurementError(f"{where}: stress_v is not the greatest of the terminal peaks")
+    return terminal_name(worst)
+
+
+def named_worst(figures, where):
+    """The pair that the bypass post names in stress_worst_PAIR_v."""
+    named = [name for name in figures if name.startswith("stress_worst_") and name.endswith("_v")]
+    if len(named) != 1:
+        raise MeasurementError(f"{where}: {len(named)} stress_worst lines, expected one")
+    if not math.isclose(figures[named[0]], figures.get("stress_v", math.nan), rel_tol=1e-5):
+        raise MeasurementError(f"{where}: {named[0]} is not stress_v")
+    return terminal_name(named[0][len("stress_worst_"):-len("_v")])
+
+
+def icp1_text(figures, where):
+    if "icp1_dbm" not in figures or figures.get("icp1_above_sweep") not in (0, 1):
+        raise MeasurementError(f"{where}: no icp1_dbm and icp1_above_sweep")
+    return f"above {fmt(figures['icp1_dbm'])}" if figures["icp1_above_sweep"] else fmt(figures["icp1_dbm"])
+
+
+# heading, bench, figure (or a reader of the bench's figures), the row that judges or
+# goes with it, and its format
+MODE_COLUMNS = (
+    ("Off current (uA)", "modes", "off_current_ua", "off_current", fmt),
+    ("Bypass power (mW)", "modes", "bypass_power_mw", "bypass_power", fmt),
+    ("Turn-on (us)", "modes", "turn_on_us", "turn_on", fmt),
+    ("Into bypass (us)", "modes", "to_bypass_us", "mode_switch_time", fmt),
+    ("Back to high gain (us)", "modes", "to_high_gain_us", "mode_switch_time", fmt),
+    ("Gain, high gain (dB)", "modes", "gain_high_db", "turn_on", fmt),
+    ("Gain, bypass (dB)", "modes", "gain_bypass_db", "mode_switch_time", fmt),
+    ("Gain, high gain again (dB)", "modes", "gain_back_db", "mode_switch_time", fmt),
+    ("iref held, reference on (mV)", "modes", "iref_held_v", "off_current", lambda value: fmt(1e3 * value)),
+    ("Stress (V)", "mode_stress", "stress_v", "mode_switch_stress", fmt),
+    ("Where", "mode_stress", greatest_peak, "mode_switch_stress", None),
+)
+BYPASS_COLUMNS = (
+    ("S21 least (dB)", "bypass", "s21_min_db", "bypass_s21", fmt),
+    ("S21 greatest (dB)", "bypass", "s21_max_db", "bypass_s21_high", fmt),
+    ("S11 greatest (dB)", "bypass", "s11_max_db", "bypass_s11", fmt),
+    ("ICP1 (dBm)", "bypass", icp1_text, "bypass_icp1", None),
+    ("IIP3 (dBm)", "bypass", "iip3_dbm", "bypass_iip3", fmt),
+    ("IM3 slope (dB/dB)", "bypass", "im3_slope", "bypass_iip3", lambda value: f"{value:.2f}"),
+    ("Tone slope (dB/dB)", "bypass", "fundamental_slope", "bypass_iip3", lambda value: f"{value:.2f}"),
+    ("Stress at +10 dBm (V)", "bypass", "stress_v", "bypass_stress", fmt),
+    ("Where", "bypass", named_worst, "bypass_stress", None),
+)
+
+
+def corner_table(run, config, columns):
+    """One line a corner of figures from the benches' post logs.
+
+    A figure that a corner's log lacks reads "pending" where the report holds its row
+    pending, and fails otherwise.
+    """
+    _, status = read_report(run)
+    rows = {spec["name"]: spec for spec in config["spec"]}
+    for _, bench, _, row, _ in columns:
+        if row not in rows or not rows[row]["figure"].startswith(f"{bench}."):
+            raise MeasurementError(f"no row {row} of bench {bench} in the configuration")
+    lines, sources = [], set()
+    for corner in [corner["name"] for corner in config["corner"]]:
+        logs = {}
+        for bench in dict.fromkeys(bench for _, bench, _, _, _ in columns):
+            folder = bench_folder(run, bench, corner)
+            sources.add(netlist_source(folder))
+            logs[bench] = (f"{folder}/post.log", *post_figures(folder))
+        line = [corner]
+        for heading, bench, figure, row, form in columns:
+            where, figures, failure = logs[bench]
+            try:
+                if failure:
+                    raise MeasurementError(failure)
+                if callable(figure):
+                    cell = figure(figures, where)
+                elif figure in figures:
+                    cell = form(figures[figure])
+                else:
+                    raise MeasurementError(f"{where}: no {figure}")
+            except MeasurementError as error:
+                if status.get(row) != "pending":
+                    raise MeasurementError(f"{heading} at {corner}: {error}") from None
+                cell = "pending"
+            line.append(cell)
+        lines.append(line)
+    if len(sources) != 1:
+        raise MeasurementError(f"{run}: the benches ran on different netlists: {'; '.join(sorted(sources))}")
+    return [heading for heading, *_ in columns], lines, sources.pop()
+
+
+def modes_table(run, run_name, config):
+    header, lines, source = corner_table(run, config, MODE_COLUMNS)
+    return list_table(f"Mode benches, {run_name} ({source})", ["Corner"] + header, lines)
+
+
+def bypass_table(run, run_name, config):
+    header, lines, source = corner_table(run, config, BYPASS_COLUMNS)
+    return list_table(f"Bypass bench, {run_name} ({source})", ["Corner"] + header, lines)
+
+
 CASE_NAMES = {"none": "none", "pads": "pads", "returns": "ground returns", "bond": "supply bond",
               "esl": "bypass ESL", "bias_lines": "bias lines", "gate": "gate poly", "all": "all",
               "shared_return": "all, gnd_in on the core's downbond", "all_extracted": "all, extracted leaves"}
@@ -220,7 +381,8 @@ def parasitic_table(path, run_name):
     return list_table(title, header, lines)
 
 
-TABLES = {"rows": rows_table, "blocker": blocker_table, "model": model_table}
+TABLES = {"rows": rows_table, "blocker": blocker_table, "model": model_table, "modes": modes_table,
+          "bypass": bypass_table}
 
 
 def replace_between(text, key, table, path):

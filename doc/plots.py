@@ -2,8 +2,8 @@
 """Datasheet plots, written from the run folders that signoff leaves.
 
 Usage: python3 doc/plots.py --run RUN --run-name NAME [options] PLOT ...
-PLOT is sp, nf, compression, blocker or two-tone. Every plot asked for must find its
-input, or the script stops with an error.
+PLOT is sp, nf, compression, blocker, two-tone, bypass or modes. Every plot asked for
+must find its input, or the script stops with an error.
 """
 
 import argparse
@@ -21,9 +21,9 @@ import numpy as np  # noqa: E402
 ROOT = Path(__file__).resolve().parents[1]
 sys.path.insert(0, str(ROOT))
 
-from measure import post, rf  # noqa: E402
+from measure import modes, post, rf  # noqa: E402
 from measure.runs import bench_folder, netlist_source, read_config, read_spectrum, run_source  # noqa: E402
-from measure.table import MeasurementError, read_table  # noqa: E402
+from measure.table import MeasurementError, read_assignments, read_table  # noqa: E402
 
 BAND = (2.40, 2.48)
 CENTRE = 2.44
@@ -75,29 +75,40 @@ def corner_names(config):
 
 # S-parameters
 
-SP_TRACES = {
-    "s21": ("s_2_1", "S21", "s21"),
-    "s11": ("s_1_1", "S11", "s11"),
-    "s22": ("s_2_2", "S22", None),
-}
+# name, vector, label, rows whose limits are drawn
+SP_TRACES = (
+    ("s21", "s_2_1", "S21", ("s21",)),
+    ("s11", "s_1_1", "S11", ("s11",)),
+    ("s22", "s_2_2", "S22", ()),
+)
+BYPASS_TRACES = (
+    ("bypass_s21", "s_2_1", "S21 in bypass", ("bypass_s21", "bypass_s21_high")),
+    ("bypass_s11", "s_1_1", "S11 in bypass", ("bypass_s11",)),
+)
 
 
-def sp_plots(run, run_name, config, out):
-    corners = corner_names(config)
-    caption = caption_line(run_source(run, "sp", corners), run_name)
+def read_sweeps(run, bench, prefix, corners):
+    """The wide sweep of each corner, and the same joined in order to the band sweep."""
     sweeps = {}
     for corner in corners:
-        folder = bench_folder(run, "sp", corner)
-        wide = read_table(folder / "sp_wide.txt", post.SP_VECTORS)
-        band = read_table(folder / "sp_band.txt", post.SP_VECTORS)
-        rf.require_span(np.real(wide["frequency"]), 0.1e9, 10e9, f"{folder}/sp_wide.txt")
+        folder = bench_folder(run, bench, corner)
+        wide = read_table(folder / f"{prefix}_wide.txt", post.SP_VECTORS)
+        band = read_table(folder / f"{prefix}_band.txt", post.SP_VECTORS)
+        rf.require_span(np.real(wide["frequency"]), 0.1e9, 10e9, f"{folder}/{prefix}_wide.txt")
         # the zoom joins the band sweep's fine points to the wide sweep's
         frequency = np.concatenate((np.real(wide["frequency"]), np.real(band["frequency"])))
         order = np.argsort(frequency, kind="stable")
         sweeps[corner] = (wide, {name: np.concatenate((wide[name], band[name]))[order]
                                  for name in post.SP_VECTORS})
+    return sweeps
 
-    for name, (vector, label, row) in SP_TRACES.items():
+
+def sparameter_plots(run, run_name, config, out, bench, prefix, traces):
+    corners = corner_names(config)
+    caption = caption_line(run_source(run, bench, corners), run_name)
+    sweeps = read_sweeps(run, bench, prefix, corners)
+    for name, vector, label, rows in traces:
+        limits = [limit_of(config, row) for row in rows]
         figure, (whole, zoom) = new_figure(1, 2)
         for corner, (wide, joined) in sweeps.items():
             colour = COLOURS.get(corner)
@@ -110,9 +121,10 @@ def sp_plots(run, run_name, config, out):
             shade_band(axis)
             axis.grid(True, which="both", lw=0.3)
             axis.set_xlabel("Frequency (GHz)")
-        if row:
-            zoom.hlines(limit_of(config, row), *BAND, colors="tab:green", linestyles="--", lw=1.2,
-                        label="limit")
+        for number, limit in enumerate(limits):
+            zoom.hlines(limit, *BAND, colors="tab:green", linestyles="--", lw=1.2,
+                        label="limit" if number == 0 else None)
+        if limits:
             zoom.legend(fontsize=7, loc="best")
         whole.set_xlim(0.1, 10)
         zoom.set_xlim(*ZOOM)
@@ -120,6 +132,14 @@ def sp_plots(run, run_name, config, out):
         whole.legend(fontsize=7, loc="best")
         finish(figure, out / f"{name}.png",
                f"{label}, 0.1 to 10 GHz and 2.2 to 2.7 GHz (band shaded), five corners", caption, str(run))
+
+
+def sp_plots(run, run_name, config, out):
+    sparameter_plots(run, run_name, config, out, "sp", "sp", SP_TRACES)
+
+
+def bypass_plots(run, run_name, config, out):
+    sparameter_plots(run, run_name, config, out, "bypass", "bypass_sp", BYPASS_TRACES)
 
 
 # Noise figure
@@ -218,6 +238,84 @@ def blocker_plot(run, run_name, config, out, corner):
            str(folder))
 
 
+# Mode changes
+
+# window of the nominal edge, pin, label
+MODE_EDGES = (
+    ("en_rise", "en", "en rises"),
+    ("bypass_rise", "bypass", "bypass rises"),
+    ("bypass_fall", "bypass", "bypass falls"),
+    ("en_fall", "en", "en falls"),
+)
+MODE_NAMES = ("off", "high gain", "bypass", "high gain", "off")
+
+
+def mode_segments(folder):
+    """The modes bench cut at its pin edges into the five modes that it passes through.
+
+    Returns the edge crossings, the tone's level, each mode's tracking windows with the
+    gain and mean supply current over each, and the three settled gains and times.
+    """
+    windows = read_assignments(folder / "modes_windows.txt")
+    missing = [name for name in modes.MODES_WINDOWS if name not in windows]
+    if missing:
+        raise MeasurementError(f"{folder}/modes_windows.txt: no {', '.join(missing)}")
+    wave = read_table(folder / "modes.txt", ("time", "emf", "out", "idd", "vdd", "en", "bypass"))
+    time, emf, out = wave["time"], wave["emf"], wave["out"]
+    supply = float(np.max(wave["vdd"]))
+    frequency = windows["tone_freq"]
+
+    edges = [modes.pin_edge(time, wave[pin], windows[name], supply) for name, pin, _ in MODE_EDGES]
+    starts = [windows["off_start"]] + edges
+    stops = [windows[name] for name, _, _ in MODE_EDGES] + [windows["held_stop"]]
+
+    # mean current over each window from the running charge
+    charge = np.concatenate(([0.0], np.cumsum(np.diff(time) * (wave["idd"][1:] + wave["idd"][:-1]) / 2)))
+    span = modes.TRACK_CYCLES / frequency
+    segments = []
+    for start, stop in zip(starts, stops):
+        ends, gains = modes.gain_track(time, emf, out, frequency, start, stop)
+        current = (np.interp(ends, time, charge) - np.interp(ends - span, time, charge)) / span
+        segments.append((ends, gains, current))
+
+    settled = [modes.settled_gain(time, emf, out, frequency, start, stop, windows["final_span"])
+               for start, stop in zip(starts[1:4], stops[1:4])]
+    level = rf.dbm_from_emf(rf.tone_amplitude(time, emf, frequency, windows["off_start"], windows["en_rise"]))
+    return edges, level, segments, settled
+
+
+def modes_plot(run, run_name, config, out, corner):
+    folder = bench_folder(run, "modes", corner)
+    caption = caption_line(netlist_source(folder), run_name)
+    edges, level, segments, settled = mode_segments(folder)
+
+    figure, (top, bottom) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
+    for (ends, gains, current), name in zip(segments, MODE_NAMES):
+        top.plot(ends * 1e6, gains, color="black", lw=0.8)
+        bottom.plot(ends * 1e6, np.abs(current) * 1e3, color="tab:red", lw=0.8)
+        top.text(0.5 * (ends[0] + ends[-1]) * 1e6, 1.01, name, transform=top.get_xaxis_transform(),
+                 ha="center", va="bottom", fontsize=7)
+    for edge, (_, _, label) in zip(edges, MODE_EDGES):
+        for axis in (top, bottom):
+            axis.axvline(edge * 1e6, color="tab:blue", ls=":", lw=1)
+        bottom.text(edge * 1e6, 0.03, f" {label}", transform=bottom.get_xaxis_transform(), rotation=90,
+                    ha="right", va="bottom", fontsize=6, color="tab:blue")
+    for edge, (final, settle) in zip(edges[:3], settled):
+        top.plot([(edge + settle) * 1e6], [final], "o", mfc="none", color="tab:green", ms=6)
+        top.annotate(f"{1e6 * settle:.2f} us", ((edge + settle) * 1e6, final), xytext=(4, -10),
+                     textcoords="offset points", fontsize=7, color="tab:green")
+    top.set_ylabel("Tone gain (dB)", fontsize=8)
+    bottom.set_yscale("log")
+    bottom.set_ylabel("Supply current (mA)", fontsize=8)
+    bottom.set_xlabel("Time (us)", fontsize=8)
+    for axis in (top, bottom):
+        axis.grid(True, lw=0.3)
+        axis.tick_params(labelsize=7)
+    finish(figure, out / "modes.png",
+           f"Gain of a {level:.0f} dBm tone and supply current through the modes, settling circled, {corner}",
+           caption, str(folder))
+
+
 # Two-tone spectra
 
 def two_tone_plot(model, transistors, out):
@@ -254,12 +352,14 @@ def optional_path(text):
 
 def arguments(argv):
     parser = argparse.ArgumentParser(prog="doc/plots.py")
-    parser.add_argument("plots", nargs="+", choices=["sp", "nf", "compression", "blocker", "two-tone"])
+    parser.add_argument("plots", nargs="+", choices=["sp", "nf", "compression", "blocker", "two-tone", "bypass",
+                                                        "modes"])
     parser.add_argument("--run", type=Path, help="a run folder of signoff, holding spec/BENCH/CORNER")
     parser.add_argument("--run-name", help="what made that run, for the captions")
     parser.add_argument("--noise-run", type=Path, help="the run folder of the noise bench (default: --run)")
     parser.add_argument("--noise-run-name", help="default: --run-name")
     parser.add_argument("--blocker-corner", default="ff_cold")
+    parser.add_argument("--modes-corner", default="tt")
     parser.add_argument("--model-spectrum", type=optional_path)
     parser.add_argument("--model-name", help="what made the model's spectrum")
     parser.add_argument("--model-netlist", help="the netlist the model was fitted to, where no cells.spice "
@@ -302,6 +402,10 @@ def main(argv):
                 nf_plot(run, name, config, options.out)
             elif plot == "compression":
                 compression_plot(run, name, config, options.out)
+            elif plot == "bypass":
+                bypass_plots(run, name, config, options.out)
+            elif plot == "modes":
+                modes_plot(run, name, config, options.out, options.modes_corner)
             else:
                 blocker_plot(run, name, config, options.out, options.blocker_corner)
     except MeasurementError as error:
