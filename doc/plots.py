@@ -292,7 +292,8 @@ def modes_plot(run, run_name, config, out, corner):
     figure, (top, bottom) = new_figure(2, 1, sharex=True, gridspec_kw={"height_ratios": [3, 2]})
     for (ends, gains, current), name in zip(segments, MODE_NAMES):
         top.plot(ends * 1e6, gains, color="black", lw=0.8)
-        bottom.plot(ends * 1e6, np.abs(current) * 1e3, color="tab:red", lw=0.8)
+        # a window that returns charge to the supply has no place on the log axis
+        bottom.plot(ends * 1e6, np.where(current > 0, current, np.nan) * 1e3, color="tab:red", lw=0.8)
         top.text(0.5 * (ends[0] + ends[-1]) * 1e6, 1.01, name, transform=top.get_xaxis_transform(),
                  ha="center", va="bottom", fontsize=7)
     for edge, (_, _, label) in zip(edges, MODE_EDGES):
