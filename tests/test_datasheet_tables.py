@@ -363,3 +363,17 @@ def test_corner_tables_need_their_rows_in_the_configuration(tmp_path):
     config["spec"] = [spec for spec in config["spec"] if spec["name"] != "mode_switch_stress"]
     with pytest.raises(MeasurementError, match="mode_switch_stress"):
         tables.modes_table(run, "a test run", config)
+
+
+@pytest.mark.parametrize("name, expected", [("m4_ds", "M4 drain-source"), ("clamp2_gb", "stage-2 clamp gate-bulk"),
+                                            ("c1_gs", "stage-1 clamp gate-source"),
+                                            ("midshunt_gd", "lna_bypass XMS3 gate-drain"),
+                                            ("bias_mc0_1_gs", "lna_bias XMC0_1 gate-source")])
+def test_terminal_names(name, expected):
+    assert tables.terminal_name(name) == expected
+
+
+@pytest.mark.parametrize("name", ["m5_ds", "m4_dg", "stage_mx_ds", "bias_ds"])
+def test_terminal_names_refuse_an_unknown_device_or_pair(name):
+    with pytest.raises(MeasurementError):
+        tables.terminal_name(name)
