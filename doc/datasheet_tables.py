@@ -287,9 +287,9 @@ MODE_COLUMNS = (
     ("Where", "mode_stress", greatest_peak, "mode_switch_stress", None),
 )
 BYPASS_COLUMNS = (
-    ("S21 least (dB)", "bypass", "s21_min_db", "bypass_s21", fmt),
-    ("S21 greatest (dB)", "bypass", "s21_max_db", "bypass_s21_high", fmt),
-    ("S11 greatest (dB)", "bypass", "s11_max_db", "bypass_s11", fmt),
+    ("S21 least (dB)", "bypass_sp", "s21_min_db", "bypass_s21", fmt),
+    ("S21 greatest (dB)", "bypass_sp", "s21_max_db", "bypass_s21_high", fmt),
+    ("S11 greatest (dB)", "bypass_sp", "s11_max_db", "bypass_s11", fmt),
     ("ICP1 (dBm)", "bypass", icp1_text, "bypass_icp1", None),
     ("IIP3 (dBm)", "bypass", "iip3_dbm", "bypass_iip3", fmt),
     ("IM3 slope (dB/dB)", "bypass", "im3_slope", "bypass_iip3", lambda value: f"{value:.2f}"),

@@ -139,7 +139,7 @@ def sp_plots(run, run_name, config, out):
 
 
 def bypass_plots(run, run_name, config, out):
-    sparameter_plots(run, run_name, config, out, "bypass", "bypass_sp", BYPASS_TRACES)
+    sparameter_plots(run, run_name, config, out, "bypass_sp", "bypass_sp", BYPASS_TRACES)
 
 
 # Noise figure

@@ -66,10 +66,12 @@ def mode_stress_log(first=("bias_mhc1_gb", 1.62), second=("bypass_mpi2_ds", 1.95
             + "".join(f"{name}_peak_v = {value}\n" for name, value in peaks.items()))
 
 
-BYPASS_LOG = """note: iip3_dbm left out: two-tone: IM3 rises 4.90 dB per dB, not 3
-s21_min_db = -6.88325
+BYPASS_SP_LOG = """s21_min_db = -6.88325
 s21_max_db = -5.59327
 s11_max_db = -14.3733
+"""
+
+BYPASS_LOG = """note: iip3_dbm left out: two-tone: IM3 rises 4.90 dB per dB, not 3
 gain_small_db = -6.05228
 icp1_dbm = 17.166
 icp1_above_sweep = 0
@@ -81,7 +83,8 @@ gateshunt_gd_peak_v = 1.68155
 series1_gs_peak_v = 1.57286
 """
 
-LOGS = {"blocker": blocker_log(), "modes": MODES_LOG, "mode_stress": mode_stress_log(), "bypass": BYPASS_LOG}
+LOGS = {"blocker": blocker_log(), "modes": MODES_LOG, "mode_stress": mode_stress_log(), "bypass": BYPASS_LOG,
+        "bypass_sp": BYPASS_SP_LOG}
 
 
 def make_run(folder, values=VALUES, report=REPORT, cells=EXTRACTED):
@@ -90,7 +93,7 @@ def make_run(folder, values=VALUES, report=REPORT, cells=EXTRACTED):
     (folder / "report.json").write_text(json.dumps(report))
     corners = ["tt", "ss_hot", "ff_cold"]
     places = {"sp": corners, "tran": ["tt_sample_1", "tt_sample_2", "tt_sample_3"], "blocker": corners,
-              "modes": corners, "mode_stress": corners, "bypass": corners}
+              "modes": corners, "mode_stress": corners, "bypass": corners, "bypass_sp": corners}
     for bench, corners in places.items():
         for corner in corners:
             target = folder / "spec" / bench / corner
@@ -335,7 +338,7 @@ def test_corner_tables_refuse_a_broken_log(tmp_path, change):
     bypass = run / "spec" / "bypass" / "ss_hot" / "post.log"
     make = tables.bypass_table
     if change == "garbled":
-        bypass.write_text(BYPASS_LOG.replace("s11_max_db = -14.3733", "s11_max_db = -14.3x"))
+        bypass.write_text(BYPASS_LOG.replace("icp1_dbm = 17.166", "icp1_dbm = 17.1x"))
     elif change == "no log":
         bypass.unlink()
     elif change == "two worst":

@@ -104,7 +104,7 @@ def test_bypass_plots_from_a_run(run_case, tmp_path):
     for name in ("wide", "band"):
         shutil.copy(attenuator / f"sp_{name}.txt", attenuator / f"bypass_sp_{name}.txt")
     run = tmp_path / "run"
-    fake_run(run, "bypass", attenuator, ["bypass_sp_wide.txt", "bypass_sp_band.txt"])
+    fake_run(run, "bypass_sp", attenuator, ["bypass_sp_wide.txt", "bypass_sp_band.txt"])
     out = tmp_path / "plots"
     assert plots.main(["--run", str(run), "--run-name", "a test run", "--out", str(out), "bypass"]) == 0
     for name in ("bypass_s21", "bypass_s11"):
@@ -118,8 +118,8 @@ def test_bypass_plots_fail_plainly(run_case, tmp_path, capsys, change):
     for name in ("wide", "band"):
         shutil.copy(attenuator / f"sp_{name}.txt", attenuator / f"bypass_sp_{name}.txt")
     run = tmp_path / "run"
-    fake_run(run, "bypass", attenuator, ["bypass_sp_wide.txt", "bypass_sp_band.txt"])
-    folder = run / "spec" / "bypass" / "ss_cold"
+    fake_run(run, "bypass_sp", attenuator, ["bypass_sp_wide.txt", "bypass_sp_band.txt"])
+    folder = run / "spec" / "bypass_sp" / "ss_cold"
     lines = (folder / "bypass_sp_wide.txt").read_text().splitlines()
     if change == "no band sweep":
         (folder / "bypass_sp_band.txt").unlink()

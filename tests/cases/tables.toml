@@ -79,21 +79,21 @@ about = "Stress through the mode changes"
 
 [[spec]]
 name = "bypass_s21"
-figure = "bypass.s21_min_db"
+figure = "bypass_sp.s21_min_db"
 min = -9
 unit = "dB"
 about = "S21 in bypass, least"
 
 [[spec]]
 name = "bypass_s21_high"
-figure = "bypass.s21_max_db"
+figure = "bypass_sp.s21_max_db"
 max = -3
 unit = "dB"
 about = "S21 in bypass, greatest"
 
 [[spec]]
 name = "bypass_s11"
-figure = "bypass.s11_max_db"
+figure = "bypass_sp.s11_max_db"
 max = -9
 unit = "dB"
 about = "S11 in bypass"
