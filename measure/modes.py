@@ -9,6 +9,9 @@ from .table import MeasurementError, read_assignments, read_table
 
 # A pin edge counts at half the supply, and must come within this long of its nominal time
 EDGE_SLACK_S = 20e-9
+# A segment shorter than its row's limit could not time a slower change, so it fails
+TURN_ON_LIMIT_S = 3e-6
+MODE_SWITCH_LIMIT_S = 2e-6
 # The gain is tracked over windows of whole cycles
 TRACK_CYCLES = 8
 
@@ -92,6 +95,12 @@ def modes_figures(folder):
                                         "held_start", "held_stop")]
     if any(later <= earlier for earlier, later in zip(order, order[1:])):
         raise MeasurementError("modes_windows.txt: the edges and windows are out of order")
+    for start, stop, limit in (("en_rise", "bypass_rise", TURN_ON_LIMIT_S),
+                               ("bypass_rise", "bypass_fall", MODE_SWITCH_LIMIT_S),
+                               ("bypass_fall", "en_fall", MODE_SWITCH_LIMIT_S)):
+        if windows[stop] - windows[start] < limit + windows["final_span"]:
+            raise MeasurementError(f"modes_windows.txt: {start} to {stop} is shorter than {1e6 * limit:g} us "
+                                   "and the final window")
 
     wave = read_table(folder / "modes.txt", ("time", "emf", "out", "idd", "vdd", "ref", "en", "bypass"))
     time = wave["time"]

@@ -81,8 +81,8 @@ def test_settled_gain_fails_when_the_segment_ends_unsettled():
         modes.settled_gain(time, emf, out, F, 50e-9, 400e-9, 100e-9)
 
 
-WINDOWS = {"off_start": 0.3e-6, "en_rise": 0.5e-6, "bypass_rise": 1.5e-6, "bypass_fall": 2.5e-6,
-           "en_fall": 3.5e-6, "held_start": 3.6e-6, "held_stop": 3.8e-6, "final_span": 100e-9,
+WINDOWS = {"off_start": 0.3e-6, "en_rise": 0.5e-6, "bypass_rise": 3.65e-6, "bypass_fall": 5.8e-6,
+           "en_fall": 7.95e-6, "held_start": 8.0e-6, "held_stop": 8.2e-6, "final_span": 100e-9,
            "tone_freq": F}
 
 
@@ -146,9 +146,16 @@ def test_modes_figures_take_the_slower_mode_switch(tmp_path):
 
 
 def test_modes_figures_refuse_windows_out_of_order(tmp_path):
-    windows = dict(WINDOWS, bypass_rise=3.0e-6, bypass_fall=2.5e-6)
+    windows = dict(WINDOWS, bypass_rise=5.9e-6)
     write_modes(tmp_path, windows)
-    with pytest.raises(MeasurementError):
+    with pytest.raises(MeasurementError, match="out of order"):
+        modes.modes_figures(tmp_path)
+
+
+@pytest.mark.parametrize("edge, at", [("bypass_rise", 3.4e-6), ("en_fall", 7.7e-6)])
+def test_modes_figures_refuse_a_segment_shorter_than_its_limit(tmp_path, edge, at):
+    write_modes(tmp_path, dict(WINDOWS, **{edge: at}))
+    with pytest.raises(MeasurementError, match="shorter than"):
         modes.modes_figures(tmp_path)
 
 
