@@ -182,7 +182,7 @@ def test_modes_plot_fails_plainly(tmp_path, capsys, change):
         (folder / "modes_windows.txt").write_text(text.replace("final_span", "last_span"))
     elif change == "no edge":
         text = (folder / "modes_windows.txt").read_text()
-        (folder / "modes_windows.txt").write_text(text.replace("bypass_rise = 1.5", "bypass_rise = 1.4"))
+        (folder / "modes_windows.txt").write_text(text.replace("bypass_rise = 3.65", "bypass_rise = 3.68"))
     else:
         (folder / "cells.spice").unlink()
     out = tmp_path / "plots"
