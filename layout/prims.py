@@ -326,21 +326,28 @@ def _heads(drawing, xs, pitch, length, rows, edge, direction, keep):
     return drawing.rect("met1", strap)
 
 
-def trim_columns(drawing, row):
+def trim_columns(drawing, row, spans=None):
     """Cut each column's met1 and mcons back to the span of its own net's bus, which
     lowers the capacitance between neighbouring columns. The li strip still contacts
-    the whole finger."""
+    the whole finger. spans may give a net several buses, one metal piece each. Returns
+    every column's net and pieces."""
+    spans = spans or {net: [bus] for net, bus in row.buses.items()}
+    trimmed = []
     shapes = {key: drawing.cell.shapes(drawing.layer(key)) for key in ("met1", "mcon")}
     for index, (net, metal) in enumerate(row.columns):
-        bus = row.buses[net]
         area = db.DBox(metal.left, metal.bottom, metal.right, metal.top).enlarged(0.002)
         for layer in shapes.values():
             for shape in [shape for shape in layer.each_overlapping(area) if shape.dbbox().inside(area)]:
                 layer.erase(shape)
-        span = Box(metal.left, bus.bottom - 0.1, metal.right, bus.top + 0.1)
-        strip = Box(metal.left + 0.045, span.bottom + 0.06, metal.right - 0.045, span.top - 0.06)
-        mcons = cut_array(drawing, "mcon", strip, 0.17, 0.19)
-        row.columns[index] = (net, drawing.rect("met1", Box(metal.left, mcons.bottom - 0.06, metal.right, mcons.top + 0.06)))
+        pieces = []
+        for bus in spans[net]:
+            span = Box(metal.left, bus.bottom - 0.1, metal.right, bus.top + 0.1)
+            strip = Box(metal.left + 0.045, span.bottom + 0.06, metal.right - 0.045, span.top - 0.06)
+            mcons = cut_array(drawing, "mcon", strip, 0.17, 0.19)
+            pieces.append(drawing.rect("met1", Box(metal.left, mcons.bottom - 0.06, metal.right, mcons.top + 0.06)))
+        row.columns[index] = (net, pieces[0])
+        trimmed.append((net, pieces))
+    return trimmed
 
 
 def bar_tie(drawing, row, column, bar):
@@ -440,12 +447,29 @@ def res_high_po(drawing, x, y, width, length, head=2.2):
     return heads
 
 
+def res_high_po_across(drawing, x, y, width, length, head=2.2):
+    """A horizontal res_high_po with its body of exactly length x width from x right.
+    Returns the li boxes of the left and right heads."""
+    body = Box(x, y, x + length, y + width)
+    drawing.rect("poly", Box(x - head, y, x + length + head, y + width))
+    drawing.rect("polyres", body)
+    heads = []
+    for low, high in ((x - head, x), (x + length, x + length + head)):
+        slot = Box(low + 0.1, y + 0.08, high - 0.1, y + width - 0.08)
+        count = max(1, int(math.floor((slot.height - 0.19) / 0.36 + 1e-6)) + 1)
+        y0 = snap(slot.cy - ((count - 1) * 0.36 + 0.19) / 2)
+        for k in range(count):
+            drawing.rect("licon", Box(slot.left, y0 + k * 0.36, slot.right, y0 + k * 0.36 + 0.19))
+        heads.append(drawing.rect("li", Box(low, y, high, y + width)))
+    return heads
+
+
 def resistor_marks(drawing, box):
     """rpm, psdm and npc over one resistor or an array of them.
 
     A lone 0.35 or 0.69 um resistor is widened about its centre, since rpm must be
     at least 1.27 um wide (rpm.1a)."""
-    box = box.grow(max(0.0, 0.9 - box.width) / 2, 0.0)
+    box = box.grow(max(0.0, 0.9 - box.width) / 2, max(0.0, 0.9 - box.height) / 2)
     drawing.rect("rpm", box.grow(0.2))
     drawing.rect("psdm", box.grow(0.2))
     drawing.rect("npc", box.grow(0.2))

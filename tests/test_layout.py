@@ -34,7 +34,7 @@ def test_primitives_match_schematic(drawn):
     assert devices.count("sky130_fd_pr__nfet_01v8_lvt") == 2
     assert devices.count("sky130_fd_pr__cap_mim_m3_1") == 1
     lengths = sorted(float(value) for value in re.findall(r"res_high_po\S* .*?l=([\d.]+)", netlist))
-    assert lengths == [3.95, 5.0]
+    assert lengths == [3.95, 4.0, 5.0]
 
 
 def poly_contacts(gds):
@@ -45,7 +45,7 @@ def poly_contacts(gds):
 def test_gate_heads_reach_their_bar_through_metal(drawn):
     result = poly_contacts(drawn)
     assert result.returncode == 0, result.stdout + result.stderr
-    assert "14 contacted poly regions" in result.stdout
+    assert "16 contacted poly regions" in result.stdout
 
 
 def test_unstrapped_heads_are_found(tmp_path):

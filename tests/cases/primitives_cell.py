@@ -3,7 +3,8 @@
 import pathlib
 import sys
 sys.path.insert(0, str(pathlib.Path(__file__).resolve().parents[2] / "layout"))
-from prims import Box, Drawing, bar_tie, isolated_pwell, mim, mos_row, nwell_around, res_high_po, resistor_marks, tap_ring, via
+from prims import (Box, Drawing, bar_tie, isolated_pwell, mim, mos_row, nwell_around, res_high_po, res_high_po_across,
+                   resistor_marks, tap_ring, via)
 
 d = Drawing("primitives")
 
@@ -63,6 +64,13 @@ heads = res_high_po(d, 0, 12, 0.35, 5.0)
 heads2 = res_high_po(d, 2, 12, 5.73, 3.95)
 resistor_marks(d, Box(0, 12 - 2.2, 7.73, 12 + 5 + 2.2))
 for head, net in zip(heads + heads2, ["r1a", "r1b", "r2a", "r2b"]):
+    via(d, head, "li", "met1")
+    d.pin("met1", head, net)
+
+# a horizontal one
+heads3 = res_high_po_across(d, 2.2, 24.0, 0.35, 4.0)
+resistor_marks(d, Box(0, 24.0, 8.4, 24.35))
+for head, net in zip(heads3, ["r3a", "r3b"]):
     via(d, head, "li", "met1")
     d.pin("met1", head, net)
 
