@@ -6,7 +6,7 @@ SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
 BENCHES := sp noise p1db tran loop blocker bypass_sp bypass modes mode_stress model
 
-LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
+LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap lna_bypass
 
 .PHONY: all typical test gds extract fingers pictures plots tables signoff crossings mismatch parasitics touchstone two-tone clean $(BENCHES)
 

@@ -6,7 +6,7 @@ import sys
 
 sys.path.insert(0, str(pathlib.Path(__file__).parent))
 
-CELLS = ["lna_stage1", "lna_stage2", "lna_bias", "lna_decap"]
+CELLS = ["lna_stage1", "lna_stage2", "lna_bias", "lna_decap", "lna_bypass"]
 
 
 def main(argv):
