@@ -4,9 +4,9 @@ PYTHON ?= python3
 KLAYOUT_PYTHON ?= $(or $(PYTHON_EXE),$(PYTHON))
 SIGNOFF ?= signoff
 CONFIG := signoff/lna.toml
-BENCHES := sp noise p1db tran loop blocker bypass model
+BENCHES := sp noise p1db tran loop blocker bypass_sp bypass modes mode_stress model
 
-LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap
+LEAVES := lna_stage1 lna_stage2 lna_bias lna_decap lna_bypass
 
 .PHONY: all typical test gds extract fingers pictures plots tables signoff crossings mismatch parasitics touchstone two-tone clean $(BENCHES)
 
@@ -49,7 +49,7 @@ pictures: gds
 
 # Datasheet plots into doc/plots/ from a run folder of signoff (outside CI). The two-tone
 # plot needs the model's spectrum and a transistor two-tone spectrum, and fails without them.
-PLOTS ?= sp nf compression blocker two-tone
+PLOTS ?= sp nf compression blocker two-tone bypass modes
 PLOTS_RUN ?= build/signoff/lna
 PLOTS_RUN_NAME ?= whole run of signoff/lna.toml in $(PLOTS_RUN)
 NOISE_RUN ?= $(PLOTS_RUN)
@@ -77,10 +77,10 @@ tables: build/setup.stamp
 test: build/setup.stamp
 	$(PYTHON) -m pytest -q tests
 
-# The shortest bench of each block at the crossings of the specification's ranges (outside CI)
+# The shortest bench of each block and the mode benches at the crossings of the specification's ranges (outside CI)
 CROSSINGS := ss_cold_low,ff_hot_high,ff_cold_low,ss_hot_high,tt_low_cold,tt_low_hot,tt_high_cold,tt_high_hot
 crossings: build/setup.stamp extract
-	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker --corner $(CROSSINGS) --samples 0 --out build/crossings -j 8
+	$(SIGNOFF) sim crossings/lna_crossings.toml sp noise p1db blocker bypass_sp bypass modes mode_stress --corner $(CROSSINGS) --samples 0 --out build/crossings -j 8
 	@cat build/crossings/spec/table.md
 
 # Supply power over 60 mismatch samples at tt (a design run, not in CI)

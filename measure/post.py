@@ -362,12 +362,18 @@ BYPASS_STRESS_DBM = 10.0
 BYPASS_STRESS_SLACK_DB = 0.2
 
 
-def bypass_figures(folder, low=2.40e9, high=2.48e9):
-    """S-parameters, compression, two-tone IIP3 and device stress in bypass."""
+def bypass_sp_figures(folder, low=2.40e9, high=2.48e9):
+    """S-parameters in bypass across the band."""
+    band = read_table(folder / "bypass_sp_band.txt", SP_VECTORS)
+    read_table(folder / "bypass_sp_wide.txt", SP_VECTORS)
+    return rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"], low, high)
+
+
+def bypass_figures(folder):
+    """Compression, two-tone IIP3 and device stress in bypass."""
     windows = read_windows(folder / "bypass_windows.txt",
                            ("tone_freq", "stress_start", "stress_stop", "pair_low", "pair_high", "record"))
-    band = read_table(folder / "bypass_sp_band.txt", SP_VECTORS)
-    figures = rf.band_figures(band["frequency"], band["s_1_1"], band["s_2_1"], band["s_1_2"], low, high)
+    figures = {}
 
     frequency = windows["tone_freq"]
     power, gain, wave, _ = compression_sweep(folder, frequency, "bypass_sweep.txt")
@@ -413,6 +419,9 @@ def bypass_figures(folder, low=2.40e9, high=2.48e9):
     figures["two_tone_gain_db"] = lower.fundamental_dbm[0] - lower.input_dbm
     figures["im3_slope"] = max(im3, key=lambda slope: abs(slope - 3))
     figures["fundamental_slope"] = max(fundamental, key=lambda slope: abs(slope - 1))
+    # Each level's own intercept, for the record: no row judges it, because it holds
+    # only where IM3 rises 3 dB per dB
+    figures["iip3_single_dbm"] = min(lower.iip3_dbm, upper.iip3_dbm)
     try:
         spectrum.check_slopes(lower, upper)
     except MeasurementError as error:
@@ -434,6 +443,7 @@ BENCHES = {
     "two_tone": two_tone_figures,
     "modes": modes.modes_figures,
     "mode_stress": modes.mode_stress_figures,
+    "bypass_sp": bypass_sp_figures,
     "bypass": bypass_figures,
 }
 
