@@ -6,7 +6,7 @@ Vdd supply 0 pwl(0 0 1u {vdd})
 Vsense supply vdd 0
 Iref supply iref pwl(0 0 1u 100u)
 * The outputs stay open, since their loads are gates behind resistors.
-Xbias iref vbias1 vbias2 vcas1 vcas2 vdd 0 en bypass hold lna_bias
+Xbias iref vbias1 vbias2 vcas1 vcas2 vdd 0 en bypass hold rail lna_bias
 
 * High gain, the mode pins from a CMOS driver's 1 kohm
 Ven en_drive 0 pwl(0 0 1u {vdd})

@@ -312,22 +312,38 @@ let bias_mr3_g = v(xlna.xamp.vbias2)
 let bias_mr3_s = v(xlna.xamp.xbias.source3)
 let bias_mr3_b = v(xlna.xamp.gnd_core)
 * bypass leaf
+let bypass_mie_d = v(en)
+let bypass_mie_g = v(xlna.xamp.xbias.rail)
+let bypass_mie_s = v(xlna.xamp.xbypass.en_in)
+let bypass_mie_b = v(xlna.xamp.gnd_core)
+let bypass_mib_d = v(bypass)
+let bypass_mib_g = v(xlna.xamp.xbias.rail)
+let bypass_mib_s = v(xlna.xamp.xbypass.bypass_in)
+let bypass_mib_b = v(xlna.xamp.gnd_core)
+let bypass_mke_d = v(xlna.xamp.xbypass.en_in)
+let bypass_mke_g = v(xlna.xamp.xbypass.en_b)
+let bypass_mke_s = v(xlna.xamp.xbias.rail)
+let bypass_mke_b = v(xlna.xamp.xbias.rail)
+let bypass_mkb_d = v(xlna.xamp.xbypass.bypass_in)
+let bypass_mkb_g = v(xlna.xamp.xbypass.bypass_b)
+let bypass_mkb_s = v(xlna.xamp.xbias.rail)
+let bypass_mkb_b = v(xlna.xamp.xbias.rail)
 let bypass_mne_d = v(xlna.xamp.xbypass.en_b)
-let bypass_mne_g = v(en)
+let bypass_mne_g = v(xlna.xamp.xbypass.en_in)
 let bypass_mne_s = v(xlna.xamp.gnd_core)
 let bypass_mne_b = v(xlna.xamp.gnd_core)
 let bypass_mpe_d = v(xlna.xamp.xbypass.en_b)
-let bypass_mpe_g = v(en)
-let bypass_mpe_s = v(xlna.vdd_core)
-let bypass_mpe_b = v(xlna.vdd_core)
+let bypass_mpe_g = v(xlna.xamp.xbypass.en_in)
+let bypass_mpe_s = v(xlna.xamp.xbias.rail)
+let bypass_mpe_b = v(xlna.xamp.xbias.rail)
 let bypass_mnb_d = v(xlna.xamp.xbypass.bypass_b)
-let bypass_mnb_g = v(bypass)
+let bypass_mnb_g = v(xlna.xamp.xbypass.bypass_in)
 let bypass_mnb_s = v(xlna.xamp.gnd_core)
 let bypass_mnb_b = v(xlna.xamp.gnd_core)
 let bypass_mpb_d = v(xlna.xamp.xbypass.bypass_b)
-let bypass_mpb_g = v(bypass)
-let bypass_mpb_s = v(xlna.vdd_core)
-let bypass_mpb_b = v(xlna.vdd_core)
+let bypass_mpb_g = v(xlna.xamp.xbypass.bypass_in)
+let bypass_mpb_s = v(xlna.xamp.xbias.rail)
+let bypass_mpb_b = v(xlna.xamp.xbias.rail)
 let bypass_mnt1_d = v(xlna.xamp.xbypass.through)
 let bypass_mnt1_g = v(xlna.xamp.xbypass.en_b)
 let bypass_mnt1_s = v(xlna.xamp.gnd_core)
@@ -338,28 +354,28 @@ let bypass_mnt2_s = v(xlna.xamp.gnd_core)
 let bypass_mnt2_b = v(xlna.xamp.gnd_core)
 let bypass_mpt1_d = v(xlna.xamp.xbypass.through_p)
 let bypass_mpt1_g = v(xlna.xamp.xbypass.en_b)
-let bypass_mpt1_s = v(xlna.vdd_core)
-let bypass_mpt1_b = v(xlna.vdd_core)
+let bypass_mpt1_s = v(xlna.xamp.xbias.rail)
+let bypass_mpt1_b = v(xlna.xamp.xbias.rail)
 let bypass_mpt2_d = v(xlna.xamp.xbypass.through)
 let bypass_mpt2_g = v(xlna.xamp.xbypass.bypass_b)
 let bypass_mpt2_s = v(xlna.xamp.xbypass.through_p)
-let bypass_mpt2_b = v(xlna.vdd_core)
+let bypass_mpt2_b = v(xlna.xamp.xbias.rail)
 let bypass_mni1_d = v(xlna.xamp.xbypass.isolate)
 let bypass_mni1_g = v(xlna.xamp.xbypass.en_b)
 let bypass_mni1_s = v(xlna.xamp.gnd_core)
 let bypass_mni1_b = v(xlna.xamp.gnd_core)
 let bypass_mni2_d = v(xlna.xamp.xbypass.isolate)
-let bypass_mni2_g = v(bypass)
+let bypass_mni2_g = v(xlna.xamp.xbypass.bypass_in)
 let bypass_mni2_s = v(xlna.xamp.gnd_core)
 let bypass_mni2_b = v(xlna.xamp.gnd_core)
 let bypass_mpi1_d = v(xlna.xamp.xbypass.isolate_p)
 let bypass_mpi1_g = v(xlna.xamp.xbypass.en_b)
-let bypass_mpi1_s = v(xlna.vdd_core)
-let bypass_mpi1_b = v(xlna.vdd_core)
+let bypass_mpi1_s = v(xlna.xamp.xbias.rail)
+let bypass_mpi1_b = v(xlna.xamp.xbias.rail)
 let bypass_mpi2_d = v(xlna.xamp.xbypass.isolate)
-let bypass_mpi2_g = v(bypass)
+let bypass_mpi2_g = v(xlna.xamp.xbypass.bypass_in)
 let bypass_mpi2_s = v(xlna.xamp.xbypass.isolate_p)
-let bypass_mpi2_b = v(xlna.vdd_core)
+let bypass_mpi2_b = v(xlna.xamp.xbias.rail)
 let bypass_ms1_d = v(rf_in)
 let bypass_ms1_g = v(xlna.xamp.xbypass.gate1)
 let bypass_ms1_s = v(xlna.xamp.xbypass.mid)
@@ -387,7 +403,8 @@ set devices = ( $devices bias_mqn1 bias_mqn2 bias_mqp1 bias_mqp2 bias_myn bias_m
 set devices = ( $devices bias_mhead bias_mfollow bias_mtn bias_mtp bias_mhp bias_mhd bias_miref bias_mpoff )
 set devices = ( $devices bias_mfc1 bias_mfc2 bias_mfoot bias_mbias2 bias_mc0_0 bias_mc0_1 bias_mr1_0 )
 set devices = ( $devices bias_mr1_1 bias_mv2 bias_mv1 bias_msw1 bias_msw2 bias_mref bias_mcp bias_mcb )
-set devices = ( $devices bias_mp1 bias_mp2 bias_mp3 bias_mr3 bypass_mne bypass_mpe bypass_mnb bypass_mpb )
+set devices = ( $devices bias_mp1 bias_mp2 bias_mp3 bias_mr3 bypass_mie bypass_mib bypass_mke bypass_mkb )
+set devices = ( $devices bypass_mne bypass_mpe bypass_mnb bypass_mpb )
 set devices = ( $devices bypass_mnt1 bypass_mnt2 bypass_mpt1 bypass_mpt2 bypass_mni1 bypass_mni2 )
 set devices = ( $devices bypass_mpi1 bypass_mpi2 bypass_ms1 bypass_ms2 bypass_ms3 )
 foreach device $devices

@@ -172,7 +172,7 @@ MODE_DEVICES = (
     "bias_mfollow", "bias_mtn", "bias_mtp", "bias_mhp", "bias_mhd", "bias_miref", "bias_mpoff",
     "bias_mfc1", "bias_mfc2", "bias_mfoot", "bias_mbias2", "bias_mc0_0", "bias_mc0_1",
     "bias_mr1_0", "bias_mr1_1", "bias_mv2", "bias_mv1", "bias_msw1", "bias_msw2", "bias_mref",
-    "bias_mcp", "bias_mcb", "bias_mp1", "bias_mp2", "bias_mp3", "bias_mr3", "bypass_mne",
+    "bias_mcp", "bias_mcb", "bias_mp1", "bias_mp2", "bias_mp3", "bias_mr3", "bypass_mie", "bypass_mib", "bypass_mke", "bypass_mkb", "bypass_mne",
     "bypass_mpe", "bypass_mnb", "bypass_mpb", "bypass_mnt1", "bypass_mnt2", "bypass_mpt1",
     "bypass_mpt2", "bypass_mni1", "bypass_mni2", "bypass_mpi1", "bypass_mpi2", "bypass_ms1",
     "bypass_ms2", "bypass_ms3",

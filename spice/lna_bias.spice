@@ -1,11 +1,11 @@
 * LNA bias mirror: replicas of M1 and M3 from the 100 uA reference, switched by the mode pins
 
-.subckt lna_bias iref vbias1 vbias2 vcas1 vcas2 vdd gnd en bypass hold
+.subckt lna_bias iref vbias1 vbias2 vcas1 vcas2 vdd gnd en bypass hold rail
 
 * control rail
 * The decode and the switch drivers run from rail, which a resistor from vdd feeds and
 * three stacked lvt diodes hold between 1.45 V (ff_hot) and 1.75 V (ff_cold), at vdd at
-* ss_cold.
+* ss_cold. The bypass leaf's decode and switch drivers run from it too.
 * Driven from vdd, every gate that swings rail to rail would carry the full supply, and
 * at 1.98 V the core supply's ripple under a 0 dBm tone in high gain put 2.06 V on them.
 * The capacitor keeps that ripple off rail. floor, one diode above gnd, is the low level

@@ -1,47 +1,56 @@
 * LNA bypass: switched path from the rf_in pad to the rf_out pad
 
-.subckt lna_bypass rf_in rf_out en bypass vdd gnd
+.subckt lna_bypass rf_in rf_out en bypass rail vdd gnd
+* vdd only ties the deep n-well under the switches' isolated p-wells; no device here draws
+* from it.
 
 * mode decode
 * through is high in bypass (en and bypass high), isolate in high gain (en high, bypass
-* low). Off mode leaves both low, so every switch is off and no divider draws current.
-XMNE en_b en gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPE en_b en vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
-XMNB bypass_b bypass gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPB bypass_b bypass vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+* low). Off mode leaves both low, so every switch is off. The decode runs from the bias
+* leaf's control rail, 1.45 to 1.75 V: from vdd, the core supply's ripple under a 0 dBm
+* tone put 2.15 V across XMPT2 at ff_cold. Each pin reaches the decode through an nfet
+* gated by rail, so no gate carries a pin's overshoot, and a weak keeper lifts the high
+* level from a threshold under rail to rail.
+XMIE en rail en_in gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMIB bypass rail bypass_in gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMKE en_in en_b rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMKB bypass_in bypass_b rail rail sky130_fd_pr__pfet_01v8 w=0.42 l=1 nf=1 ad=0.12 as=0.12 pd=1.42 ps=1.42
+XMNE en_b en_in gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPE en_b en_in rail rail sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
+XMNB bypass_b bypass_in gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPB bypass_b bypass_in rail rail sky130_fd_pr__pfet_01v8 w=2 l=0.15 nf=1 ad=0.58 as=0.58 pd=4.58 ps=4.58
 XMNT1 through en_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
 XMNT2 through bypass_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPT1 through_p en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPT2 through bypass_b through_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT1 through_p en_b rail rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPT2 through bypass_b through_p rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 XMNI1 isolate en_b gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMNI2 isolate bypass gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
-XMPI1 isolate_p en_b vdd vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
-XMPI2 isolate bypass isolate_p vdd sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMNI2 isolate bypass_in gnd gnd sky130_fd_pr__nfet_01v8 w=1 l=0.15 nf=1 ad=0.29 as=0.29 pd=2.58 ps=2.58
+XMPI1 isolate_p en_b rail rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
+XMPI2 isolate bypass_in isolate_p rail sky130_fd_pr__pfet_01v8 w=4 l=0.15 nf=1 ad=1.16 as=1.16 pd=8.58 ps=8.58
 
 * gate feeds
-* Each switch's gate sits at 5/6 of vdd when on, 1.65 V at 1.98 V, from a divider of six
-* equal units, 38 kohm seen from the gate. At vdd the on switches would start at exactly
-* 1.98 V gate to source at ff_cold, with half the drain-source swing on top. Each gate has
-* its own divider, because a shared one couples rf_in to rf_out through the off gates
-* (-70 dB from 0.1 to 1 GHz). Each draws 7 uA at 1.98 V, only in the mode that uses it.
-XRGT1 through gate1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB1_0 gate1 gate1_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB1_1 gate1_1 gate1_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB1_2 gate1_2 gate1_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB1_3 gate1_3 gate1_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB1_4 gate1_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGT2 through gate2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB2_0 gate2 gate2_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB2_1 gate2_1 gate2_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB2_2 gate2_2 gate2_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB2_3 gate2_3 gate2_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB2_4 gate2_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGT3 isolate gate3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB3_0 gate3 gate3_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB3_1 gate3_1 gate3_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB3_2 gate3_2 gate3_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB3_3 gate3_3 gate3_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
-XRGB3_4 gate3_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
+* Each switch's gate is fed from its driver through six units in series, 276 kohm, so
+* that it follows the channel's swing at 2.44 GHz. On, it sits at rail, at most 1.75 V
+* (ff_cold), and a divider is no longer needed to keep it under 1.98 V; no current flows
+* once the gate has charged.
+XRG1_0 through gate1_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG1_1 gate1_1 gate1_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG1_2 gate1_2 gate1_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG1_3 gate1_3 gate1_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG1_4 gate1_4 gate1_5 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG1_5 gate1_5 gate1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG2_0 through gate2_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG2_1 gate2_1 gate2_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG2_2 gate2_2 gate2_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG2_3 gate2_3 gate2_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG2_4 gate2_4 gate2_5 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG2_5 gate2_5 gate2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG3_0 isolate gate3_1 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG3_1 gate3_1 gate3_2 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG3_2 gate3_2 gate3_3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG3_3 gate3_3 gate3_4 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG3_4 gate3_4 gate3_5 gnd sky130_fd_pr__res_high_po w=0.35 l=45
+XRG3_5 gate3_5 gate3 gnd sky130_fd_pr__res_high_po w=0.35 l=45
 
 * series switches
 * About 8 ohm each at tt and 11 ohm at ss_cold, where the 20 mA peak of +10 dBm drops
@@ -49,7 +58,7 @@ XRGB3_4 gate3_4 gnd gnd sky130_fd_pr__res_high_po w=0.35 l=45
 * band and corners, so the width sets where bypass S21 falls in its window: 120 um left
 * 0.2 dB under the -3 dB top at ff_cold, 100 um leaves 0.5 dB there and 0.8 dB over
 * the -9 dB floor at ff_hot. Each sits in its own isolated p-well over deep n-well,
-* with its body behind 22 kohm and its gate behind its divider, so both follow the
+* with its body behind 22 kohm and its gate behind its feed, so both follow the
 * channel's swing at 2.44 GHz. The rf_in and rf_out sides take the fewer diffusion
 * columns.
 XMS1 rf_in gate1 mid body1 sky130_fd_pr__nfet_01v8 w=100 l=0.15 nf=20 ad=14.5 as=15.95 pd=105.8 ps=116.38

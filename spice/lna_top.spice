@@ -59,14 +59,14 @@ Xesl_clamp2 vdd_core clamp2 bypass_esl scale={esl_scale}
 Xpad_out rf_out gnd_core rf_pad scale={pad_scale}
 
 * Bias and its lines
-Xbias iref vbias1 vbias2 vcas1 vcas2 vdd_core gnd_core en bypass hold lna_bias
+Xbias iref vbias1 vbias2 vcas1 vcas2 vdd_core gnd_core en bypass hold rail lna_bias
 Xline_bias1 vbias1 vbias1_s1 gnd_core bias_line scale={bias_line_scale}
 Xline_bias2 vbias2 vbias2_s2 gnd_core bias_line scale={bias_line_scale}
 Xline_cas1 vcas1 vcas_s1 gnd_core bias_line scale={bias_line_scale}
 Xline_cas2 vcas2 vcas_s2 gnd_core bias_line scale={bias_line_scale}
 
 * Bypass path from pad to pad
-Xbypass rf_in rf_out en bypass vdd_core gnd_core lna_bypass
+Xbypass rf_in rf_out en bypass rail vdd_core gnd_core lna_bypass
 
 * Bulk decoupling
 Xdecap vdd_decap gnd_core lna_decap
