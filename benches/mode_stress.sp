@@ -1,18 +1,19 @@
 LNA mode changes under a 0 dBm tone: the greatest terminal voltages of every switched and RF device
 .include ../spice/lna.spice
 
-* Off, high gain from 0.5 us, bypass from 1.6 us, off from 2.2 us, bypass again from
-* 2.7 us, high gain from 3.2 us and off from 4.3 us: each of the six changes once. The
+* Off, high gain from 0.5 us, bypass from 1.6 us, off from 2.0 us, bypass again from
+* 2.3 us, high gain from 2.7 us and off from 3.8 us: each of the six changes once. The
 * receiver runs the reference only in high gain. Each high-gain segment lasts 1.1 us,
-* since the shunt lets M1's gate go up to 0.75 us after the pins at ss_cold.
+* since the shunt lets M1's gate go up to 0.75 us after the pins at ss_cold; the bypass
+* and off segments only need the switches' gates settled, about 0.2 us.
 Vdd vdd 0 pwl(0 0 20n {vdd})
-Iref vdd iref pwl(0 0 0.5u 0 0.51u 100u 1.6u 100u 1.61u 0 3.2u 0 3.21u 100u 4.3u 100u 4.31u 0)
+Iref vdd iref pwl(0 0 0.5u 0 0.51u 100u 1.6u 100u 1.61u 0 2.7u 0 2.71u 100u 3.8u 100u 3.81u 0)
 Xlna rf_in rf_out vdd 0 0 iref en bypass lna
 
 * Mode pins, each from a CMOS driver's 1 kohm with 2 ns edges
-Ven en_drive 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.2u {vdd} 2.202u 0 2.7u 0 2.702u {vdd} 4.3u {vdd} 4.302u 0)
+Ven en_drive 0 pwl(0 0 0.5u 0 0.502u {vdd} 2.0u {vdd} 2.002u 0 2.3u 0 2.302u {vdd} 3.8u {vdd} 3.802u 0)
 Ren en_drive en 1k
-Vbypass bypass_drive 0 pwl(0 0 1.6u 0 1.602u {vdd} 3.2u {vdd} 3.202u 0)
+Vbypass bypass_drive 0 pwl(0 0 1.6u 0 1.602u {vdd} 2.7u {vdd} 2.702u 0)
 Rbypass bypass_drive bypass 1k
 
 * 0 dBm available at 2.44 GHz throughout
@@ -22,7 +23,7 @@ Rsrc emf rf_in 50
 Rload rf_out 0 50
 
 .control
-tran 4p 4.7u 0 16p
+tran 5p 4.1u 0 25p
 
 * Terminals of each device, drain, gate, source and bulk
 let m1_d = v(xlna.xamp.xs1.mid)
@@ -55,8 +56,8 @@ let shunt_s = v(xlna.xamp.gnd_core)
 let shunt_b = v(xlna.xamp.gnd_core)
 
 * bias leaf
-let bias_mrc1_d = v(xlna.xamp.xbias.rail)
-let bias_mrc1_g = v(xlna.xamp.xbias.rail)
+let bias_mrc1_d = v(xlna.xamp.rail)
+let bias_mrc1_g = v(xlna.xamp.rail)
 let bias_mrc1_s = v(xlna.xamp.xbias.clamp1)
 let bias_mrc1_b = v(xlna.xamp.gnd_core)
 let bias_mrc2_d = v(xlna.xamp.xbias.clamp1)
@@ -68,11 +69,11 @@ let bias_mrc3_g = v(xlna.xamp.xbias.floor)
 let bias_mrc3_s = v(xlna.xamp.gnd_core)
 let bias_mrc3_b = v(xlna.xamp.gnd_core)
 let bias_mie_d = v(en)
-let bias_mie_g = v(xlna.xamp.xbias.rail)
+let bias_mie_g = v(xlna.xamp.rail)
 let bias_mie_s = v(xlna.xamp.xbias.en_in)
 let bias_mie_b = v(xlna.xamp.gnd_core)
 let bias_mib_d = v(bypass)
-let bias_mib_g = v(xlna.xamp.xbias.rail)
+let bias_mib_g = v(xlna.xamp.rail)
 let bias_mib_s = v(xlna.xamp.xbias.bypass_in)
 let bias_mib_b = v(xlna.xamp.gnd_core)
 let bias_men_d = v(xlna.xamp.xbias.en_b)
@@ -81,24 +82,24 @@ let bias_men_s = v(xlna.xamp.gnd_core)
 let bias_men_b = v(xlna.xamp.gnd_core)
 let bias_mep_d = v(xlna.xamp.xbias.en_b)
 let bias_mep_g = v(xlna.xamp.xbias.en_in)
-let bias_mep_s = v(xlna.xamp.xbias.rail)
-let bias_mep_b = v(xlna.xamp.xbias.rail)
+let bias_mep_s = v(xlna.xamp.rail)
+let bias_mep_b = v(xlna.xamp.rail)
 let bias_mke_d = v(xlna.xamp.xbias.en_in)
 let bias_mke_g = v(xlna.xamp.xbias.en_b)
-let bias_mke_s = v(xlna.xamp.xbias.rail)
-let bias_mke_b = v(xlna.xamp.xbias.rail)
+let bias_mke_s = v(xlna.xamp.rail)
+let bias_mke_b = v(xlna.xamp.rail)
 let bias_mkb_d = v(xlna.xamp.xbias.bypass_in)
 let bias_mkb_g = v(xlna.xamp.xbias.bypass_b)
-let bias_mkb_s = v(xlna.xamp.xbias.rail)
-let bias_mkb_b = v(xlna.xamp.xbias.rail)
+let bias_mkb_s = v(xlna.xamp.rail)
+let bias_mkb_b = v(xlna.xamp.rail)
 let bias_mbn_d = v(xlna.xamp.xbias.bypass_b)
 let bias_mbn_g = v(xlna.xamp.xbias.bypass_in)
 let bias_mbn_s = v(xlna.xamp.gnd_core)
 let bias_mbn_b = v(xlna.xamp.gnd_core)
 let bias_mbp_d = v(xlna.xamp.xbias.bypass_b)
 let bias_mbp_g = v(xlna.xamp.xbias.bypass_in)
-let bias_mbp_s = v(xlna.xamp.xbias.rail)
-let bias_mbp_b = v(xlna.xamp.xbias.rail)
+let bias_mbp_s = v(xlna.xamp.rail)
+let bias_mbp_b = v(xlna.xamp.rail)
 let bias_msn1_d = v(xlna.xamp.xbias.stop)
 let bias_msn1_g = v(xlna.xamp.xbias.en_in)
 let bias_msn1_s = v(xlna.xamp.xbias.stack)
@@ -109,20 +110,20 @@ let bias_msn2_s = v(xlna.xamp.gnd_core)
 let bias_msn2_b = v(xlna.xamp.gnd_core)
 let bias_msp1_d = v(xlna.xamp.xbias.stop)
 let bias_msp1_g = v(xlna.xamp.xbias.en_in)
-let bias_msp1_s = v(xlna.xamp.xbias.rail)
-let bias_msp1_b = v(xlna.xamp.xbias.rail)
+let bias_msp1_s = v(xlna.xamp.rail)
+let bias_msp1_b = v(xlna.xamp.rail)
 let bias_msp2_d = v(xlna.xamp.xbias.stop)
 let bias_msp2_g = v(xlna.xamp.xbias.bypass_b)
-let bias_msp2_s = v(xlna.xamp.xbias.rail)
-let bias_msp2_b = v(xlna.xamp.xbias.rail)
+let bias_msp2_s = v(xlna.xamp.rail)
+let bias_msp2_b = v(xlna.xamp.rail)
 let bias_mrn_d = v(xlna.xamp.xbias.run)
 let bias_mrn_g = v(xlna.xamp.xbias.stop)
 let bias_mrn_s = v(xlna.xamp.gnd_core)
 let bias_mrn_b = v(xlna.xamp.gnd_core)
 let bias_mrp_d = v(xlna.xamp.xbias.run)
 let bias_mrp_g = v(xlna.xamp.xbias.stop)
-let bias_mrp_s = v(xlna.xamp.xbias.rail)
-let bias_mrp_b = v(xlna.xamp.xbias.rail)
+let bias_mrp_s = v(xlna.xamp.rail)
+let bias_mrp_b = v(xlna.xamp.rail)
 let bias_man1_d = v(xlna.xamp.xbias.active)
 let bias_man1_g = v(xlna.xamp.xbias.stop)
 let bias_man1_s = v(xlna.xamp.xbias.stack_active)
@@ -133,28 +134,28 @@ let bias_man2_s = v(xlna.xamp.gnd_core)
 let bias_man2_b = v(xlna.xamp.gnd_core)
 let bias_map1_d = v(xlna.xamp.xbias.active)
 let bias_map1_g = v(xlna.xamp.xbias.stop)
-let bias_map1_s = v(xlna.xamp.xbias.rail)
-let bias_map1_b = v(xlna.xamp.xbias.rail)
+let bias_map1_s = v(xlna.xamp.rail)
+let bias_map1_b = v(xlna.xamp.rail)
 let bias_map2_d = v(xlna.xamp.xbias.active)
 let bias_map2_g = v(xlna.xamp.hold)
-let bias_map2_s = v(xlna.xamp.xbias.rail)
-let bias_map2_b = v(xlna.xamp.xbias.rail)
+let bias_map2_s = v(xlna.xamp.rail)
+let bias_map2_b = v(xlna.xamp.rail)
 let bias_min_d = v(xlna.xamp.xbias.idle)
 let bias_min_g = v(xlna.xamp.xbias.active)
 let bias_min_s = v(xlna.xamp.gnd_core)
 let bias_min_b = v(xlna.xamp.gnd_core)
 let bias_mip_d = v(xlna.xamp.xbias.idle)
 let bias_mip_g = v(xlna.xamp.xbias.active)
-let bias_mip_s = v(xlna.xamp.xbias.rail)
-let bias_mip_b = v(xlna.xamp.xbias.rail)
+let bias_mip_s = v(xlna.xamp.rail)
+let bias_mip_b = v(xlna.xamp.rail)
 let bias_mwn_d = v(xlna.xamp.xbias.drive)
 let bias_mwn_g = v(xlna.xamp.xbias.idle)
 let bias_mwn_s = v(xlna.xamp.xbias.floor)
 let bias_mwn_b = v(xlna.xamp.gnd_core)
 let bias_mwp_d = v(xlna.xamp.xbias.drive)
 let bias_mwp_g = v(xlna.xamp.xbias.idle)
-let bias_mwp_s = v(xlna.xamp.xbias.rail)
-let bias_mwp_b = v(xlna.xamp.xbias.rail)
+let bias_mwp_s = v(xlna.xamp.rail)
+let bias_mwp_b = v(xlna.xamp.rail)
 let bias_mgn1_d = v(xlna.xamp.xbias.waiting)
 let bias_mgn1_g = v(xlna.xamp.vbias2)
 let bias_mgn1_s = v(xlna.xamp.xbias.tripped)
@@ -165,12 +166,12 @@ let bias_mgn2_s = v(xlna.xamp.gnd_core)
 let bias_mgn2_b = v(xlna.xamp.gnd_core)
 let bias_mgp1_d = v(xlna.xamp.xbias.waiting)
 let bias_mgp1_g = v(xlna.xamp.vbias2)
-let bias_mgp1_s = v(xlna.xamp.xbias.rail)
-let bias_mgp1_b = v(xlna.xamp.xbias.rail)
+let bias_mgp1_s = v(xlna.xamp.rail)
+let bias_mgp1_b = v(xlna.xamp.rail)
 let bias_mgp2_d = v(xlna.xamp.xbias.waiting)
 let bias_mgp2_g = v(xlna.xamp.xbias.run)
-let bias_mgp2_s = v(xlna.xamp.xbias.rail)
-let bias_mgp2_b = v(xlna.xamp.xbias.rail)
+let bias_mgp2_s = v(xlna.xamp.rail)
+let bias_mgp2_b = v(xlna.xamp.rail)
 let bias_mqn1_d = v(xlna.xamp.xbias.starting)
 let bias_mqn1_g = v(xlna.xamp.vbias2)
 let bias_mqn1_s = v(xlna.xamp.xbias.started)
@@ -181,20 +182,20 @@ let bias_mqn2_s = v(xlna.xamp.gnd_core)
 let bias_mqn2_b = v(xlna.xamp.gnd_core)
 let bias_mqp1_d = v(xlna.xamp.xbias.starting)
 let bias_mqp1_g = v(xlna.xamp.vbias2)
-let bias_mqp1_s = v(xlna.xamp.xbias.rail)
-let bias_mqp1_b = v(xlna.xamp.xbias.rail)
+let bias_mqp1_s = v(xlna.xamp.rail)
+let bias_mqp1_b = v(xlna.xamp.rail)
 let bias_mqp2_d = v(xlna.xamp.xbias.starting)
 let bias_mqp2_g = v(xlna.xamp.xbias.active)
-let bias_mqp2_s = v(xlna.xamp.xbias.rail)
-let bias_mqp2_b = v(xlna.xamp.xbias.rail)
+let bias_mqp2_s = v(xlna.xamp.rail)
+let bias_mqp2_b = v(xlna.xamp.rail)
 let bias_myn_d = v(xlna.xamp.xbias.ready)
 let bias_myn_g = v(xlna.xamp.xbias.starting)
 let bias_myn_s = v(xlna.xamp.xbias.floor)
 let bias_myn_b = v(xlna.xamp.gnd_core)
 let bias_myp_d = v(xlna.xamp.xbias.ready)
 let bias_myp_g = v(xlna.xamp.xbias.starting)
-let bias_myp_s = v(xlna.xamp.xbias.rail)
-let bias_myp_b = v(xlna.xamp.xbias.rail)
+let bias_myp_s = v(xlna.xamp.rail)
+let bias_myp_b = v(xlna.xamp.rail)
 let bias_mdn_d = v(xlna.xamp.xbias.head)
 let bias_mdn_g = v(xlna.xamp.xbias.ready)
 let bias_mdn_s = v(xlna.xamp.xbias.floor)
@@ -208,7 +209,7 @@ let bias_mhead_g = v(xlna.xamp.xbias.head)
 let bias_mhead_s = v(xlna.vdd_core)
 let bias_mhead_b = v(xlna.vdd_core)
 let bias_mfollow_d = v(xlna.vdd_core)
-let bias_mfollow_g = v(xlna.xamp.xbias.rail)
+let bias_mfollow_g = v(xlna.xamp.rail)
 let bias_mfollow_s = v(xlna.xamp.xbias.local)
 let bias_mfollow_b = v(xlna.xamp.gnd_core)
 let bias_mtn_d = v(xlna.xamp.xbias.release)
@@ -217,12 +218,12 @@ let bias_mtn_s = v(xlna.xamp.gnd_core)
 let bias_mtn_b = v(xlna.xamp.gnd_core)
 let bias_mtp_d = v(xlna.xamp.xbias.release)
 let bias_mtp_g = v(xlna.xamp.xbias.waiting)
-let bias_mtp_s = v(xlna.xamp.xbias.rail)
-let bias_mtp_b = v(xlna.xamp.xbias.rail)
+let bias_mtp_s = v(xlna.xamp.rail)
+let bias_mtp_b = v(xlna.xamp.rail)
 let bias_mhp_d = v(xlna.xamp.hold)
 let bias_mhp_g = v(xlna.xamp.xbias.run)
-let bias_mhp_s = v(xlna.xamp.xbias.rail)
-let bias_mhp_b = v(xlna.xamp.xbias.rail)
+let bias_mhp_s = v(xlna.xamp.rail)
+let bias_mhp_b = v(xlna.xamp.rail)
 let bias_mhd_d = v(xlna.xamp.hold)
 let bias_mhd_g = v(xlna.xamp.xbias.release)
 let bias_mhd_s = v(xlna.xamp.gnd_core)
@@ -236,11 +237,11 @@ let bias_mpoff_g = v(xlna.xamp.xbias.drive)
 let bias_mpoff_s = v(xlna.xamp.xbias.local)
 let bias_mpoff_b = v(xlna.xamp.xbias.local)
 let bias_mfc1_d = v(xlna.vdd_core)
-let bias_mfc1_g = v(xlna.xamp.xbias.rail)
+let bias_mfc1_g = v(xlna.xamp.rail)
 let bias_mfc1_s = v(xlna.xamp.vcas1)
 let bias_mfc1_b = v(xlna.xamp.gnd_core)
 let bias_mfc2_d = v(xlna.vdd_core)
-let bias_mfc2_g = v(xlna.xamp.xbias.rail)
+let bias_mfc2_g = v(xlna.xamp.rail)
 let bias_mfc2_s = v(xlna.xamp.vcas2)
 let bias_mfc2_b = v(xlna.xamp.gnd_core)
 let bias_mfoot_d = v(xlna.xamp.xbias.foot)
@@ -313,37 +314,37 @@ let bias_mr3_s = v(xlna.xamp.xbias.source3)
 let bias_mr3_b = v(xlna.xamp.gnd_core)
 * bypass leaf
 let bypass_mie_d = v(en)
-let bypass_mie_g = v(xlna.xamp.xbias.rail)
+let bypass_mie_g = v(xlna.xamp.rail)
 let bypass_mie_s = v(xlna.xamp.xbypass.en_in)
 let bypass_mie_b = v(xlna.xamp.gnd_core)
 let bypass_mib_d = v(bypass)
-let bypass_mib_g = v(xlna.xamp.xbias.rail)
+let bypass_mib_g = v(xlna.xamp.rail)
 let bypass_mib_s = v(xlna.xamp.xbypass.bypass_in)
 let bypass_mib_b = v(xlna.xamp.gnd_core)
 let bypass_mke_d = v(xlna.xamp.xbypass.en_in)
 let bypass_mke_g = v(xlna.xamp.xbypass.en_b)
-let bypass_mke_s = v(xlna.xamp.xbias.rail)
-let bypass_mke_b = v(xlna.xamp.xbias.rail)
+let bypass_mke_s = v(xlna.xamp.rail)
+let bypass_mke_b = v(xlna.xamp.rail)
 let bypass_mkb_d = v(xlna.xamp.xbypass.bypass_in)
 let bypass_mkb_g = v(xlna.xamp.xbypass.bypass_b)
-let bypass_mkb_s = v(xlna.xamp.xbias.rail)
-let bypass_mkb_b = v(xlna.xamp.xbias.rail)
+let bypass_mkb_s = v(xlna.xamp.rail)
+let bypass_mkb_b = v(xlna.xamp.rail)
 let bypass_mne_d = v(xlna.xamp.xbypass.en_b)
 let bypass_mne_g = v(xlna.xamp.xbypass.en_in)
 let bypass_mne_s = v(xlna.xamp.gnd_core)
 let bypass_mne_b = v(xlna.xamp.gnd_core)
 let bypass_mpe_d = v(xlna.xamp.xbypass.en_b)
 let bypass_mpe_g = v(xlna.xamp.xbypass.en_in)
-let bypass_mpe_s = v(xlna.xamp.xbias.rail)
-let bypass_mpe_b = v(xlna.xamp.xbias.rail)
+let bypass_mpe_s = v(xlna.xamp.rail)
+let bypass_mpe_b = v(xlna.xamp.rail)
 let bypass_mnb_d = v(xlna.xamp.xbypass.bypass_b)
 let bypass_mnb_g = v(xlna.xamp.xbypass.bypass_in)
 let bypass_mnb_s = v(xlna.xamp.gnd_core)
 let bypass_mnb_b = v(xlna.xamp.gnd_core)
 let bypass_mpb_d = v(xlna.xamp.xbypass.bypass_b)
 let bypass_mpb_g = v(xlna.xamp.xbypass.bypass_in)
-let bypass_mpb_s = v(xlna.xamp.xbias.rail)
-let bypass_mpb_b = v(xlna.xamp.xbias.rail)
+let bypass_mpb_s = v(xlna.xamp.rail)
+let bypass_mpb_b = v(xlna.xamp.rail)
 let bypass_mnt1_d = v(xlna.xamp.xbypass.through)
 let bypass_mnt1_g = v(xlna.xamp.xbypass.en_b)
 let bypass_mnt1_s = v(xlna.xamp.gnd_core)
@@ -354,12 +355,12 @@ let bypass_mnt2_s = v(xlna.xamp.gnd_core)
 let bypass_mnt2_b = v(xlna.xamp.gnd_core)
 let bypass_mpt1_d = v(xlna.xamp.xbypass.through_p)
 let bypass_mpt1_g = v(xlna.xamp.xbypass.en_b)
-let bypass_mpt1_s = v(xlna.xamp.xbias.rail)
-let bypass_mpt1_b = v(xlna.xamp.xbias.rail)
+let bypass_mpt1_s = v(xlna.xamp.rail)
+let bypass_mpt1_b = v(xlna.xamp.rail)
 let bypass_mpt2_d = v(xlna.xamp.xbypass.through)
 let bypass_mpt2_g = v(xlna.xamp.xbypass.bypass_b)
 let bypass_mpt2_s = v(xlna.xamp.xbypass.through_p)
-let bypass_mpt2_b = v(xlna.xamp.xbias.rail)
+let bypass_mpt2_b = v(xlna.xamp.rail)
 let bypass_mni1_d = v(xlna.xamp.xbypass.isolate)
 let bypass_mni1_g = v(xlna.xamp.xbypass.en_b)
 let bypass_mni1_s = v(xlna.xamp.gnd_core)
@@ -370,12 +371,12 @@ let bypass_mni2_s = v(xlna.xamp.gnd_core)
 let bypass_mni2_b = v(xlna.xamp.gnd_core)
 let bypass_mpi1_d = v(xlna.xamp.xbypass.isolate_p)
 let bypass_mpi1_g = v(xlna.xamp.xbypass.en_b)
-let bypass_mpi1_s = v(xlna.xamp.xbias.rail)
-let bypass_mpi1_b = v(xlna.xamp.xbias.rail)
+let bypass_mpi1_s = v(xlna.xamp.rail)
+let bypass_mpi1_b = v(xlna.xamp.rail)
 let bypass_mpi2_d = v(xlna.xamp.xbypass.isolate)
 let bypass_mpi2_g = v(xlna.xamp.xbypass.bypass_in)
 let bypass_mpi2_s = v(xlna.xamp.xbypass.isolate_p)
-let bypass_mpi2_b = v(xlna.xamp.xbias.rail)
+let bypass_mpi2_b = v(xlna.xamp.rail)
 let bypass_ms1_d = v(rf_in)
 let bypass_ms1_g = v(xlna.xamp.xbypass.gate1)
 let bypass_ms1_s = v(xlna.xamp.xbypass.mid)
@@ -422,13 +423,13 @@ let bypass_ms3_off = 1 - runs
 echo > mode_stress.txt
 foreach device $devices
   let pair = abs({$device}_g - {$device}_s)
-  meas tran {$device}_gs_peak max pair from=0.2u to=4.7u
+  meas tran {$device}_gs_peak max pair from=0.2u to=4.1u
   let pair = abs({$device}_g - {$device}_d)
-  meas tran {$device}_gd_peak max pair from=0.2u to=4.7u
+  meas tran {$device}_gd_peak max pair from=0.2u to=4.1u
   let pair = abs({$device}_d - {$device}_s)
-  meas tran {$device}_ds_peak max pair from=0.2u to=4.7u
+  meas tran {$device}_ds_peak max pair from=0.2u to=4.1u
   let pair = abs({$device}_g - {$device}_b) * {$device}_off
-  meas tran {$device}_gb_peak max pair from=0.2u to=4.7u
+  meas tran {$device}_gb_peak max pair from=0.2u to=4.1u
   print {$device}_gs_peak {$device}_gd_peak {$device}_ds_peak {$device}_gb_peak >> mode_stress.txt
 end
 .endc
