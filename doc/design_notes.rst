@@ -683,3 +683,17 @@ and the other corners stay between -11.8 and -12.8 dBm. The wider array had to g
 the left, away from the clamp's lead, and the ground fill beside the bypass bank had to
 reach C2's plate, so that the faulty leaf still passes DRC and LVS and the row, not the
 layout check, catches it.
+
+Bypass decode over the limit at ff_cold
+---------------------------------------
+
+With the bypass leaf's decode and switch drivers on vdd, the mode stress bench read
+2.15 V drain to source on XMPT2 and 2.14 V on XMPI2 at ff_cold, and 1.96 V at tt. An
+off driver pfet holds the full core supply, and a 0 dBm tone in high gain puts its
+ripple on top. The decode now runs from the bias leaf's control rail (1.45 to 1.75 V),
+the pins enter through nfets gated by rail, and each switch gate is fed through six
+resistor units in series instead of a divider from vdd. On the hybrid netlist
+(extracted stages, schematic bias and bypass) the bench then reads 1.87 V at ff_cold,
+1.94 V at ss_cold and 1.82 V at tt, bypass S21 stays between -7.89 and -3.41 dB over
+the five corners, and bypass power falls to 3.1 uW at tt because no divider draws
+current. These figures are not yet from the extracted leaves.
