@@ -8,6 +8,9 @@ the corner given, on the schematic. The entries from "Devices overstressed by a
 "What extraction moved" on to the drawn leaves, with figures from the extracted
 netlists, and those from "Two-tone spurs from a 10 ps time step" on to the model,
 the parasitic sweep and the datasheet, also on the extracted netlists unless named.
+The entries from "Stage-1 shunt noise through the hold pulldown" on belong to the
+modes. Their figures come from the mode benches on the schematic of the bias and
+bypass leaves, with the stages and the decap extracted, unless named.
 
 Noise figure read 0.4 dB low
 ----------------------------
@@ -697,3 +700,89 @@ resistor units in series instead of a divider from vdd. On the hybrid netlist
 1.94 V at ss_cold and 1.82 V at tt, bypass S21 stays between -7.89 and -3.41 dB over
 the five corners, and bypass power falls to 3.1 uW at tt because no divider draws
 current. These figures are not yet from the extracted leaves.
+
+Stage-1 shunt noise through the hold pulldown
+---------------------------------------------
+
+The shunt that holds M1's gate low while the amplifier is off has its gate on hold,
+which a pulldown of 1 um held at gnd in high gain. That pulldown's channel noise
+reached M1's gate through the shunt's gate overlap and took 0.35 % of the output
+noise at tt. At 20 um (XMHD) it takes under 0.1 %.
+
+Mode pins and the decode on the full supply
+-------------------------------------------
+
+The first decode ran from vdd, so every gate that swings rail to rail carried the
+whole supply. In high gain a 0 dBm tone adds the core supply's ripple, and the mode
+stress bench read 2.06 V on them at 1.98 V. The decode now runs from rail, which
+XRRAIL feeds and three stacked lvt diodes hold between 1.45 V (ff_hot) and 1.75 V
+(ff_cold), with a MIM capacitor that keeps the ripple off it. Each pin enters through
+an nfet gated by rail with a weak keeper, so no gate sees a pin's overshoot.
+
+Cascode gates and the mirror while off
+--------------------------------------
+
+With the bias stopped and the mirror on vdd, the mirror's outputs held the whole
+supply from source to drain while vbias2 and ref1 sat at gnd. The mirror and the
+divider now sit on local behind a header pfet (XMHEAD). While off, the header opens
+and a follower holds local a threshold under rail, and followers from vdd lift vcas1
+and vcas2 to the same level, so M2 and M4 keep a small gate to drain voltage. Fed from
+local through pfets instead, the cascode decaps still drew 8 uA half a microsecond
+after power-up.
+
+Order of the bias at turn-on and turn-off
+-----------------------------------------
+
+Each step of the sequence in ``lna_bias`` fixes one case of the mode stress bench:
+
+- The header closed at once put vdd on XMP2 and XMP3 while their drains were still
+  at gnd. It now closes only once vbias2 is up.
+- Stopped with the pins, the bias pulled vcas1 down under a running stage 1, and M2
+  saw 1.92 V from drain to source at ff_cold. active now keeps the bias running until
+  hold is up.
+- Released with the pins, the shunt let a 0 dBm tone reach M1's gate while M1 and M3
+  sat unbiased under cascodes at vdd. Released as soon as vbias2 rose, it found vcas1
+  0.45 V low, and d1 swung 2.09 V over M2's source at ff_cold. hold is now released
+  by a long pfet ramping a 0.8 pF capacitor, about 0.25 us after the header closes
+  (0.4 us at ss_cold), with the cascode gates settled.
+- When the reference returned, the channel forming under XMCP's 4 um gate drew its
+  charge from copy, which XMCB leaves floating while off, and copy rose past 4 V. A
+  0.8 pF capacitor on copy (XC5) holds it.
+
+Coils retuned for the shunt and the switches
+--------------------------------------------
+
+The stage-1 shunt, M1's second row of gate contacts and the bypass switches at the
+pads loaded the input and d1. Lg came down from 8.8 to 7.6 nH and L1 from 10 to
+9 nH, which centre S21 and S11 again. L2 stays at 4.4 nH, still the best for the
+least S21 at ff_hot.
+
+Bypass S21 at the top of its window
+-----------------------------------
+
+The off amplifier's tap loads the bypass path with only 16 to 70 ohm across the band
+and the corners, so the series switches' width sets where bypass S21 sits. At 120 um
+each, it came within 0.2 dB of the -3 dB top at ff_cold. At 100 um it sits 0.5 dB
+under the top there and 0.8 dB over the -9 dB floor at ff_hot.
+
+Bypass IIP3 not read as an intercept
+------------------------------------
+
+The bypass two-tone bench reads no intercept at most corners. The intercept is taken
+only where IM3 rises close to 3 dB per dB and the fundamental close to 1 dB per dB,
+and in bypass the off amplifier's tank on the tap and the switches' channels at zero
+drain-source voltage give IM3 slopes from 2 to 8 dB per dB over the levels stepped.
+Four attempts are recorded in ``signoff/lna.toml`` (``out_of_reach`` of the row): the
+first path at -2 and -1 dBm a tone, the off tank detuned onto the band, the off tank
+shorted, and a drawn detune with a tank switch. None gave an intercept at all five
+corners. The built path read 10.7 dBm at tt, and the row stays open in
+``signoff/pending`` with that figure.
+
+Mode stress bench too long for CI
+---------------------------------
+
+The first mode stress bench ran 8.2 us at a 16 ps step and took over 20 minutes a
+corner. Its bypass and off segments now last only as long as the switches' gates
+need, and the step is 25 ps, which gives 4.1 us and 8.6 to 11.6 minutes a corner on
+a loaded machine. At ff_cold the greatest stress read 1.8746 V at 25 ps against
+1.8738 V at 16 ps.
