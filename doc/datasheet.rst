@@ -37,7 +37,7 @@ Block diagram
    vdd --(bond 1 nH, 0.3 ohm)-- vdd_core ==[49 pF local bypass at each coil end, bulk bank, R-C damping]== gnd
    gnd_in and gnd --(each 0.3 nH, 0.2 ohm)-- board ground
 
-The coils off the core are Lg = 8.8 nH, Ls = 0.36 nH, L1 = 10 nH and L2 = 4.4 nH.
+The coils off the core are Lg = 7.6 nH, Ls = 0.36 nH, L1 = 9 nH and L2 = 4.4 nH.
 
 Pins
 ----
@@ -544,21 +544,29 @@ so the path adds only its off capacitance at the two pads and keeps rf_out from
 reaching rf_in through it. Every row under Performance is judged in this mode with the
 switches present.
 
-In bypass and in off, lna_bias switches off every branch that draws from vdd. Two
-pfets pull vcas1 and vcas2 up to vdd, so M2 and M4 keep no voltage from gate to drain
-at DC, and vbias2 is pulled down so that M3 does not leak. The hold line rises and
-turns on the stage-1 gate shunt XMshunt, which holds M1's gate near gnd so that the
-swing at the rf_in pad in bypass does not reach it. The input stays matched through
-Lg and Cin. Hold comes from a weak pull-up clamped by three lvt diodes rather than
-from a CMOS gate, because with its gate at vdd the shunt would see vdd plus M1's gate
-swing from gate to drain.
+The decode in both leaves runs from rail, a control rail inside lna_bias that a
+resistor from vdd feeds and three stacked lvt diodes hold between 1.45 V (ff_hot) and
+1.75 V (ff_cold). Each pin enters through an nfet gated by rail, so no gate carries
+the pin's full swing or the supply's ripple.
 
-In bypass the series switches are on. Each is 120 um wide in its own isolated p-well
+In bypass and in off, lna_bias switches off every branch that draws from vdd. A header
+pfet opens the mirror's and the divider's supply, which a follower then holds a
+threshold under rail, and two followers from vdd lift vcas1 and vcas2 to the same
+level, so M2 and M4 keep a small voltage from gate to drain. vbias2 is pulled down so
+that M3 does not leak. The hold line rises to rail and turns on the stage-1 gate
+shunt XMshunt, which holds M1's gate near gnd so that the swing at the rf_in pad in
+bypass does not reach it. The input stays matched through Lg and Cin. At turn-on the
+mirror starts from the follower, the header closes once vbias2 is up, and hold is
+released about 0.25 us later (0.4 us at ss_cold), once the cascode gates have settled.
+At turn-off the bias keeps running until hold is up.
+
+In bypass the series switches are on. Each is 100 um wide in its own isolated p-well
 over deep n-well, with its body behind 22 kohm to the middle of the path and its gate
-fed at 5/6 of vdd from a res_high_po divider, so that body and gate follow the
-channel's swing. The off amplifier's output tap still loads rf_out, and part of the
-power goes into the off tank, whose clamp sets the compression and intermodulation
-of the bypass. In off every switch of the path is off and no divider draws current.
+fed from rail through six res_high_po units in series (276 kohm), so that body and
+gate follow the channel's swing. The off amplifier's output tap still loads rf_out,
+and part of the power goes into the off tank, whose clamp sets the compression and
+intermodulation of the bypass. No gate feed draws current once its gate has charged,
+in any mode.
 
 Reference current in each mode
 ------------------------------
@@ -597,7 +605,7 @@ S-parameters from 0.1 to 10 GHz at 100 points a decade and across the band at 41
 points, steps a 2.44 GHz tone up to +24 dBm, and runs a two-tone test.
 
 The stepped sweep starts in off and enters bypass at 1 ns. It holds -10 dBm available
-for 150 ns while the switch gates settle through their dividers, then rises 1 dB every
+for 150 ns while the switch gates settle through their feeds, then rises 1 dB every
 10 ns to +24 dBm, with the +10 dBm step held for 60 ns. Row bypass_icp1 reads the 1 dB
 point against the gain of the first step. Where the gain stays within 1 dB up to the
 top of the sweep, the bench prints the top step as a lower bound and the table gives
@@ -639,15 +647,15 @@ drawn across it.
 Mode changes
 ------------
 
-The modes bench starts in off at power-up, raises en at 1 us, holds bypass high from
-4.5 to 7 us and lowers en at 9.5 us, each pin from a 1 kohm driver with 2 ns edges. A
+The modes bench starts in off at power-up, raises en at 0.6 us, holds bypass high from
+3.7 to 5.8 us and lowers en at 7.9 us, each pin from a 1 kohm driver with 2 ns edges. A
 -40 dBm tone at 2.44 GHz runs throughout, and the reference follows the pins as the
 receiver's would, except that it is left on after en falls. The tone's gain is read
 over windows of eight whole cycles from each pin's crossing of half the supply. A
 change is complete when the gain stays within 0.5 dB of its final value, which is the
 mean over the last 100 ns before the next edge.
 
-Row off_current is the mean supply current from 0.5 to 1 us and row turn_on the time
+Row off_current is the mean supply current from 0.3 to 0.6 us and row turn_on the time
 from en rising. Row mode_switch_time is the slower of the changes into bypass and back
 to high gain, and the table gives both. Row bypass_power is the mean supply power over
 the last 0.5 us of bypass. At tt the amplifier turns on in [final run: turn_on_us at
@@ -655,8 +663,8 @@ tt], the change into bypass takes [final run: to_bypass_us at tt] and the return
 high gain [final run: to_high_gain_us at tt].
 
 The mode_stress bench passes through each of the six mode changes once under a 0 dBm
-tone: off, high gain from 0.5 us, bypass from 1.3 us, off from 2 us, bypass again from
-2.5 us, high gain from 3 us and off from 3.8 us. Row mode_switch_stress takes the
+tone: off, high gain from 0.5 us, bypass from 1.6 us, off from 2.0 us, bypass again
+from 2.3 us, high gain from 2.7 us and off from 3.8 us to 4.1 us. Row mode_switch_stress takes the
 greatest gate-source, gate-drain and drain-source voltage over the whole run of every
 device of lna_bias and lna_bypass and of the stages' RF devices (M1 to M4, the clamps
 and the gate shunt), and the gate-bulk voltage of each device while it is off.
