@@ -1,4 +1,4 @@
-"""lna_bypass leaf: the switches along the RF path, their dividers and body resistors in lanes below, the decode under them."""
+"""lna_bypass leaf: the switches along the RF path, their gate feeds and body resistors in lanes below, the decode under them."""
 
 import pathlib
 import sys
@@ -19,14 +19,15 @@ WELL_REACH = 3.16     # isolated_pwell past the row outline
 RES_W = 0.35
 LANE = 0.75
 HEAD = 2.2
-DIVIDER_L = 45.0
+FEED_L = 45.0
 BIAS_L = 21.0
 HALF = 2 * HEAD + BIAS_L + 0.4        # pitch of the two body resistors that share a lane
-DIVIDER_X = 0.9                       # left end of the divider lanes' poly
+FEED_X = 0.9                          # left end of the feed lanes' poly
 
 # decode
 CELL_PITCH = 2.6
 TRACK = 0.4
+KEEPER_W, KEEPER_L = 0.42, 1.0
 
 # margins, inside the ring
 LEFT = -2.5
@@ -70,18 +71,17 @@ def switch(d, x, y, gate, columns, outer, side):
     return row
 
 
-def divider(d, lanes, tap):
-    """Six units in series, lane by lane, turning at alternate ends. The tap joins the first
-    two units at the tap end, and the feed and ground ends sit at the other end."""
-    far = "right" if tap == "left" else "left"
-    heads = [res_high_po_across(d, DIVIDER_X + HEAD, y, RES_W, DIVIDER_L) for y in lanes]
-    bridges = []
+def feed(d, lanes, ends):
+    """Six units in series, lane by lane, turning at alternate ends, so that both ends of
+    the chain sit on the side given: the first lane's head and the last lane's."""
+    turns = "right" if ends == "left" else "left"
+    heads = [res_high_po_across(d, FEED_X + HEAD, y, RES_W, FEED_L) for y in lanes]
     for k in range(5):
-        side = 0 if (tap if k % 2 == 0 else far) == "left" else 1
+        side = 0 if (turns if k % 2 == 0 else ends) == "left" else 1
         upper, lower = heads[k][side], heads[k + 1][side]
-        bridges.append(d.rect("li", Box(upper.left, lower.bottom, upper.right, upper.top)))
-    end = 0 if far == "left" else 1
-    return bridges[0], heads[0][end], heads[-1][end]
+        d.rect("li", Box(upper.left, lower.bottom, upper.right, upper.top))
+    end = 0 if ends == "left" else 1
+    return heads[0][end], heads[-1][end]
 
 
 def decode_cell(d, x, yn, yp, gate, n_columns, p_columns, p_width):
@@ -94,10 +94,10 @@ def decode_cell(d, x, yn, yp, gate, n_columns, p_columns, p_width):
     return nrow, prow, strap
 
 
-def column_via(d, row, index):
-    """via1 from a column's met1 to a met2 pad at the middle of its diffusion."""
+def column_via(d, row, index, y=None):
+    """via1 from a column's met1 to a met2 pad, at the middle of its diffusion unless y is given."""
     metal = row.columns[index][1]
-    mid = (row.diff.bottom + row.diff.top) / 2
+    mid = (row.diff.bottom + row.diff.top) / 2 if y is None else y
     pad = Box(metal.left, mid - 0.16, metal.right, mid + 0.16)
     via(d, Box(metal.left - 0.03, pad.bottom, metal.right + 0.03, pad.top), "met1", "met2")
     return (metal.left + metal.right) / 2, mid
@@ -111,11 +111,11 @@ def draw():
     yn = ring_bottom + 1.3                 # decode nfets
     yp = yn + 4.85                         # decode pfets
     strip_y = yp + 5.0                     # n-tap along the top of the decode's n-well
-    through_y = yp + 6.5                   # feed tracks to the dividers' ends
+    through_y = yp + 6.5                   # driver tracks to the feeds
     isolate_y = through_y + 0.8
-    lanes = [isolate_y + 1.3 + LANE * (17 - k) for k in range(18)]     # divider lanes, top down
+    lanes = [isolate_y + 1.3 + LANE * (17 - k) for k in range(18)]     # feed lanes, top down
     lane_b = lanes[0] + RES_W + 1.6        # body resistors
-    track_a, track_b = lane_b - 0.6, lane_b - 1.4      # gate tracks between them and the dividers
+    track_a, track_b = lane_b - 0.6, lane_b - 1.4      # gate tracks between them and the feeds
     lane_a = lane_b + LANE
     body_y = lane_a + RES_W + 1.2          # body taps' met2 to the lanes
     y0 = lane_a + RES_W + 3.0 + WELL_REACH + 0.7   # switch rows
@@ -158,24 +158,22 @@ def draw():
     d.rect("li", Box(rw1[1].left, lane_a, rw2[0].right, lane_a + RES_W))
     d.rect("li", Box(rw2[0].left, lane_b, rw2[0].right, lane_a + RES_W))
 
-    # gate dividers: XMS1's and the shunt's tapped at the left, XMS2's at the right
-    tap1, feed1, ground1 = divider(d, lanes[0:6], "left")
-    tap3, feed3, ground3 = divider(d, lanes[6:12], "left")
-    tap2, feed2, ground2 = divider(d, lanes[12:18], "right")
+    # gate feeds: XMS1's and the shunt's ending at the left, XMS2's at the right
+    gate1, feed1 = feed(d, lanes[0:6], "left")
+    gate3, feed3 = feed(d, lanes[6:12], "left")
+    gate2, feed2 = feed(d, lanes[12:18], "right")
     resistor_marks(d, Box(0.0, lanes[-1], 2 * HALF - 0.4, lane_a + RES_W))
 
-    # ground ends to the ring in li
-    for head in (ground1, ground3, rm[1]):
-        d.rect("li", Box(head.left, head.bottom, RIGHT + 0.1, head.top))
-    for head in (ground2, rw3[0]):
-        d.rect("li", Box(LEFT - 0.1, head.bottom, head.right, head.top))
+    # ground ends of XRM and XRW3 to the ring in li
+    d.rect("li", Box(rm[1].left, rm[1].bottom, RIGHT + 0.1, rm[1].top))
+    d.rect("li", Box(LEFT - 0.1, rw3[0].bottom, rw3[0].right, rw3[0].top))
 
-    # gates: bar, track, tap
-    left_column, right_column = DIVIDER_X + 0.6, DIVIDER_X + 2 * HEAD + DIVIDER_L - 0.6
-    taps = {"gate1": (ms1, "left", track_a, left_column, tap1),
-            "gate3": (ms3, "left", track_b, left_column + 1.0, tap3),
-            "gate2": (ms2, "right", track_a, right_column, tap2)}
-    for net, (row, end, track, column, tap) in taps.items():
+    # gates: bar, track, top lane of the feed
+    left_column, right_column = FEED_X + 0.6, FEED_X + 2 * HEAD + FEED_L - 0.6
+    gates = {"gate1": (ms1, "left", track_a, left_column, gate1),
+             "gate3": (ms3, "left", track_b, left_column + 1.0, gate3),
+             "gate2": (ms2, "right", track_a, right_column, gate2)}
+    for net, (row, end, track, column, head) in gates.items():
         bar = row.bars[net]
         x = bar.left + 0.25 if end == "left" else bar.right - 0.25
         stack(d, x, bar.cy, "met1", "met2", size=0.45)
@@ -183,9 +181,8 @@ def draw():
         stack(d, x, track, "met2", "met3")
         path(d, "met3", [(x, track), (column, track)])
         stack(d, column, track, "met2", "met3")
-        tap_y = (tap.bottom + tap.top) / 2
-        path(d, "met2", [(column, track), (column, tap_y)])
-        stack(d, column, tap_y, "li", "met2")
+        path(d, "met2", [(column, track), (column, head.cy)])
+        stack(d, column, head.cy, "li", "met2")
 
     # bodies: p-tap rings to their resistors
     body1_x = ptap1.left + 0.25
@@ -207,30 +204,45 @@ def draw():
     d.rect("met3", Box(mid_x - 0.6, lane_a, mid_x + 0.6, mid_line.bottom + 0.1))
     via(d, Box(mid_x - 0.6, lane_a - 0.075, mid_x + 0.6, lane_a + RES_W + 0.075), "li", "met3")
 
-    # decode: inverters on en and bypass, then the NORs of through and isolate
+    # decode: pass nfets and keepers on en and bypass, the inverters, then the NORs of through and isolate
     xg = HALF - 2.5 * CELL_PITCH - 0.4
     xs = [xg + k * CELL_PITCH for k in range(6)]
     cells = [
-        ("en", ["en_b", "gnd"], ["en_b", "vdd"], 2.0),
-        ("bypass", ["gnd", "bypass_b"], ["vdd", "bypass_b"], 2.0),
-        ("en_b", ["gnd", "through"], ["vdd", "through_p"], 4.0),
+        ("en_in", ["en_b", "gnd"], ["en_b", "rail"], 2.0),
+        ("bypass_in", ["gnd", "bypass_b"], ["rail", "bypass_b"], 2.0),
+        ("en_b", ["gnd", "through"], ["rail", "through_p"], 4.0),
         ("bypass_b", ["through", "gnd"], ["through", "through_p"], 4.0),
-        ("en_b", ["gnd", "isolate"], ["vdd", "isolate_p"], 4.0),
-        ("bypass", ["isolate", "gnd"], ["isolate", "isolate_p"], 4.0),
+        ("en_b", ["gnd", "isolate"], ["rail", "isolate_p"], 4.0),
+        ("bypass_in", ["isolate", "gnd"], ["isolate", "isolate_p"], 4.0),
     ]
     decode = [decode_cell(d, x, yn, yp, *cell) for x, cell in zip(xs, cells)]
-    nwell = Box(xs[0] - 0.8, yp - 1.0, xs[-1] + 1.5, strip_y + TAP + 0.3)
+    keep_en = mos_row(d, xs[0] - CELL_PITCH, yp, KEEPER_W, KEEPER_L, ["en_b"], ["en_in", "rail"], kind="p",
+                      buses={"below": ["en_b"]})
+    keep_bypass = mos_row(d, xs[-1] + CELL_PITCH, yp, KEEPER_W, KEEPER_L, ["bypass_b"], ["bypass_in", "rail"],
+                          kind="p", buses={"below": ["bypass_b"]})
+    nwell = Box(keep_en.diff.left - 0.8, yp - 1.0, keep_bypass.diff.right + 0.8, strip_y + TAP + 0.3)
     d.rect("nwell", nwell)
     strip = tap_strip(d, Box(nwell.left + 0.3, strip_y, nwell.right - 0.3, strip_y + TAP), "n")
+    pass_en = mos_row(d, nwell.left - 1.8, yn, 1.0, LENGTH, ["rail"], ["en", "en_in"])
+    pass_bypass = mos_row(d, nwell.right + 1.07, yn, 1.0, LENGTH, ["rail"], ["bypass_in", "bypass"])
 
     # nfet sources to the ring, pfet sources to the n-tap strip
     for nrow, prow, _ in decode:
         for net, metal in nrow.columns:
             if net == "gnd":
                 d.rect("met1", Box(metal.left, ring_bottom - 0.1, metal.right, metal.bottom + 0.1))
+    for prow in [prow for _, prow, _ in decode] + [keep_en, keep_bypass]:
         for net, metal in prow.columns:
-            if net == "vdd":
+            if net == "rail":
                 d.rect("met1", Box(metal.left, metal.top - 0.1, metal.right, strip.bottom + 0.1))
+
+    # pass gates up to rail, which runs on past the strip
+    rail_x = pass_en.diff.left - 1.0
+    for row in (pass_en, pass_bypass):
+        bar = row.bars["rail"]
+        d.rect("met1", Box(bar.left, bar.bottom, bar.right, strip.top))
+    d.rect("met1", Box(rail_x - 0.25, strip.bottom, strip.left + 0.1, strip.top))
+    d.rect("met1", Box(strip.right - 0.1, strip.bottom, pass_bypass.bars["rail"].right, strip.top))
 
     # series pfet nodes above the pfets, NOR outputs below the nfets
     for (_, p_left, _), (_, p_right, _) in ((decode[2], decode[3]), (decode[4], decode[5])):
@@ -247,7 +259,7 @@ def draw():
         d.rect("met1", Box(ends[0].left, bottom, ends[1].right, bottom + 0.3))
 
     # outputs from each nfet to its pfet in met2
-    en_b_y, bypass_b_y, bypass_y = yn + 2.2, yn + 2.95, yn + 3.7      # met3 tracks between the rows
+    en_b_y, bypass_b_y, in_y = yn + 2.2, yn + 2.95, yn + 3.7      # met3 tracks between the rows
     outputs = {}
     for index, column in ((0, 0), (1, 1), (3, 0), (5, 0)):
         nrow, prow, _ = decode[index]
@@ -262,6 +274,20 @@ def draw():
         path(d, "met2", [(x, y_low), (x, track)])
         stack(d, x, track, "met2", "met3")
 
+    # pins in at the bottom of each pass nfet, en_in and bypass_in out at the top
+    pins = {}
+    for row, outer, inner in ((pass_en, 0, 1), (pass_bypass, 1, 0)):
+        x, y = column_via(d, row, outer, yn + 0.2)
+        pins[row.columns[outer][0]] = x
+        path(d, "met2", [(x, ring_bottom - 0.2), (x, y)])
+        x, y = column_via(d, row, inner, yn + 0.8)
+        path(d, "met2", [(x, y), (x, in_y)])
+        stack(d, x, in_y, "met2", "met3", size=0.4)
+    for row in (keep_en, keep_bypass):
+        x, y = column_via(d, row, 0)
+        path(d, "met2", [(x, y), (x, in_y)])
+        stack(d, x, in_y, "met2", "met3", size=0.4)
+
     # gate inputs, each on a tab beside its strap
     def tab(strap, y, side, upper):
         x = strap.right + 0.45 if side == "right" else strap.left - 0.45
@@ -269,45 +295,48 @@ def draw():
         stack(d, x, y, "met1", upper, size=0.4)
         return x
 
-    en_x = tab(decode[0][2], bypass_y, "right", "met2")
-    bypass_x = tab(decode[1][2], bypass_y, "left", "met3")
-    tabs = {"en_b": [tab(decode[2][2], en_b_y, "right", "met3"), tab(decode[4][2], en_b_y, "right", "met3")],
-            "bypass_b": [tab(decode[3][2], bypass_b_y, "right", "met3")],
-            "bypass": [bypass_x, tab(decode[5][2], bypass_y, "right", "met3")]}
+    # keeper gates down from their bars
+    def drop(row, net, y):
+        bar = row.bars[net]
+        x = bar.right - 0.25
+        d.rect("met1", Box(x - 0.2, y, x + 0.2, bar.top))
+        stack(d, x, y, "met1", "met3", size=0.4)
+        return x
+
+    tabs = {"en_b": [tab(decode[2][2], en_b_y, "right", "met3"), tab(decode[4][2], en_b_y, "right", "met3"),
+                     drop(keep_en, "en_b", en_b_y)],
+            "bypass_b": [tab(decode[3][2], bypass_b_y, "right", "met3"), drop(keep_bypass, "bypass_b", bypass_b_y)],
+            "en_in": [pass_en.columns[1][1].cx, tab(decode[0][2], in_y, "right", "met3")],
+            "bypass_in": [tab(decode[1][2], in_y, "left", "met3"), tab(decode[5][2], in_y, "right", "met3"),
+                          pass_bypass.columns[0][1].cx]}
     for net, y in (("en_b", en_b_y), ("bypass_b", bypass_b_y)):
         x = outputs[net][0]
         stack(d, x, y, "met2", "met3", size=0.4)
-        path(d, "met3", [(x, y), (max(tabs[net]), y)])
-    path(d, "met3", [(bypass_x, bypass_y), (max(tabs["bypass"]), bypass_y)])
+        tabs[net].append(x)
+    for net, y in (("en_b", en_b_y), ("bypass_b", bypass_b_y), ("en_in", in_y), ("bypass_in", in_y)):
+        path(d, "met3", [(min(tabs[net]), y), (max(tabs[net]), y)])
 
-    # feeds to the dividers' far ends, down the margins from their tracks
+    # drivers to the feeds' bottom lanes, up the lanes' heads from their tracks
     tracks = {"through": through_y, "isolate": isolate_y}
-    feeds = [("through", feed1, RIGHT - 2.0), ("isolate", feed3, RIGHT - 1.1), ("through", feed2, -0.5)]
+    feeds = [("through", feed1, left_column), ("isolate", feed3, left_column + 1.0), ("through", feed2, right_column)]
     for net, y in tracks.items():
         xs = [outputs[net][0]] + [x for name, _, x in feeds if name == net]
         path(d, "met3", [(min(xs), y), (max(xs), y)])
     for net, head, x in feeds:
-        head_y = (head.bottom + head.top) / 2
-        if x > head.right:
-            d.rect("li", Box(head.left, head.bottom, x + 0.25, head.top))
-        else:
-            d.rect("li", Box(x - 0.25, head.bottom, head.right, head.top))
-        stack(d, x, head_y, "li", "met2")
-        path(d, "met2", [(x, head_y), (x, tracks[net])])
         stack(d, x, tracks[net], "met2", "met3")
+        path(d, "met2", [(x, tracks[net]), (x, head.cy)])
+        stack(d, x, head.cy, "li", "met2")
 
-    # vdd from the n-tap strip up the left margin to the n-well rings
+    # rail from the bottom edge to the strip
+    path(d, "met2", [(rail_x, ring_bottom - 0.2), (rail_x, strip.cy)])
+    stack(d, rail_x, strip.cy, "met1", "met2")
+
+    # vdd up the left margin to the n-well rings
     vdd_x = -1.5
-    d.rect("met1", Box(vdd_x - 0.25, strip.bottom, strip.left + 0.1, strip.top))
-    stack(d, vdd_x, strip.cy, "met1", "met2")
     ring_y = ntap1.cy
     path(d, "met2", [(vdd_x, ring_bottom - 0.2), (vdd_x, ring_y)])
     stack(d, vdd_x, ring_y, "met1", "met2")
     d.rect("met1", Box(vdd_x, ring_y - 0.25, ntap1.left + 0.2, ring_y + 0.25))
-
-    # en and bypass to the bottom edge
-    for x, y in ((en_x, bypass_y), (bypass_x, bypass_y)):
-        path(d, "met2", [(x, ring_bottom - 0.2), (x, y)])
 
     # substrate ring on gnd, the shunt's source straight up to it
     top = outer1.top + 0.6
@@ -322,8 +351,7 @@ def draw():
     # ports, in the order of the subcircuit
     d.pin("met3", Box(ring.left, in_lead.bottom, ring.left + 1.0, in_lead.top), "rf_in")
     d.pin("met3", Box(ring.right - 1.0, out_lead.bottom, ring.right, out_lead.top), "rf_out")
-    d.pin("met2", Box(en_x - 0.2, ring.bottom, en_x + 0.2, ring.bottom + 1.0), "en")
-    d.pin("met2", Box(bypass_x - 0.2, ring.bottom, bypass_x + 0.2, ring.bottom + 1.0), "bypass")
-    d.pin("met2", Box(vdd_x - 0.2, ring.bottom, vdd_x + 0.2, ring.bottom + 1.0), "vdd")
+    for net, x in (("en", pins["en"]), ("bypass", pins["bypass"]), ("rail", rail_x), ("vdd", vdd_x)):
+        d.pin("met2", Box(x - 0.2, ring.bottom, x + 0.2, ring.bottom + 1.0), net)
     d.pin("met1", Box(ring.left, ring.bottom, ring.right, ring.bottom + TAP), "gnd")
     return d
