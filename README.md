@@ -15,10 +15,23 @@ p-well, takes the swing above the supply, and stage 1's cascode gate rises with 
 supply so that M2's source sits high enough at 1.98 V. No gate-source, gate-drain or
 drain-source voltage of M1 to M4 or of a clamp then passes 1.98 V during the burst.
 
+Two static pins select the mode. In high gain (en high, bypass low) the amplifier
+runs as above. In bypass (en and bypass high) the bias stops and a switched path of
+three nfet_01v8 switches in isolated p-wells joins the rf_in pad to the rf_out pad at
+about -5 dB, for blockers too strong for the amplifier. In off (en low) every branch
+stops and the supply carries a few microamps.
+
+| en | bypass | Mode | Reference into iref |
+| --- | --- | --- | --- |
+| high | low | high gain | 100 uA |
+| high | high | bypass | stopped |
+| low | either | off | stopped |
+
 The design is parasitic-aware from the first bench. The RF pads, the two ground
 returns, the supply bond against the decoupling, the bypass wiring and the inductive
-bias lines are lumped models in the top netlist, and the match is centred with all
-of them present.
+bias lines are lumped models in the top netlist, and so is the poly resistance of
+each RF gate, computed from its drawn fingers. The match is centred with all of them
+present.
 
 ```
           rf_pad     Lg            lna_stage1               lna_stage2              rf_pad
@@ -27,6 +40,8 @@ of them present.
                             gnd_in          vdd_core       gnd     vdd_core       gnd
                                               |clamp to vdd_core     |clamp to vdd_core
  iref --> lna_bias --(bias lines: 1 nH, 20 ohm, 30 fF)--> gate feeds, vcas1 to stage 1, vcas2 to stage 2
+ en, bypass --> lna_bias (bias switches, hold to stage 1's gate shunt, rail) and lna_bypass (switch gates)
+ rf_in pad --XMS1--mid--XMS2-- rf_out pad   (lna_bypass, mid held at gnd by XMS3 in high gain)
  vdd --(bond 1 nH, 0.3 ohm)-- vdd_core ==[49 pF local bypass at each coil end, bulk bank, R-C damping]== gnd
  gnd_in and gnd --(each 0.3 nH, 0.2 ohm)-- board ground
 ```
@@ -144,7 +159,7 @@ stay outside CI:
 | --- | --- |
 | `make fingers` | tran and p1db at tt on Magic's netlists, finger by finger |
 | `make mismatch` | supply power over 60 mismatch samples at tt, with mean and sigma |
-| `make crossings` | sp, noise, p1db and blocker at the eight crossings in `crossings/lna_crossings.toml` |
+| `make crossings` | sp, noise, p1db, blocker and the mode benches at the eight crossings in `crossings/lna_crossings.toml` |
 | `make two-tone` | a transistor two-tone run of the whole amplifier at tt and ss_cold |
 | `make parasitics` | sp, noise and loop at tt with each parasitic model alone, all, and none |
 | `make touchstone` | S-parameters from 0.1 to 10 GHz at the five corners as Touchstone files in `build/touchstone/` |
@@ -159,15 +174,17 @@ stay outside CI:
 | vdd | supply, 1.62 to 1.98 V |
 | gnd | ground of stage 2, the tap, the bias and every bypass |
 | gnd_in | ground of M1's degeneration only, with its own downbond |
-| iref | 100 uA sunk from the receiver's reference. The pin sits at 0.74 to 0.79 V over the five corners (tran bench), so a source from vdd has headroom at 1.62 V |
+| iref | 100 uA sunk from the receiver's reference in high gain, stopped by the receiver in bypass and off. While the amplifier is off the pin is held near gnd, so a reference left on flows to gnd |
+| en | static 1.8 V CMOS input referred to gnd, high to enable; no pull resistor inside |
+| bypass | static 1.8 V CMOS input referred to gnd, high for bypass while en is high; no pull resistor inside |
 
 ## Layout of the repository
 
 | Path | Contents |
 | --- | --- |
 | `layout/` | the device primitives, one drawing script a leaf, finger merging of the extraction and the pictures |
-| `spice/` | one block a file: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_decap`, `lna_match`, `coil`, `parasitics`, the top level `lna_top`, and `lna`, which joins the leaves' schematics to it |
-| `benches/` | ngspice decks: `sp`, `noise`, `p1db`, `tran`, `blocker`, `loop` (loop gain and supply impedance), `two_tone` with its configuration, and one `leaf_*` deck for each leaf's own row |
+| `spice/` | one block a file: `lna_stage1`, `lna_stage2`, `lna_bias`, `lna_decap`, `lna_bypass`, `lna_match`, `coil`, `parasitics` (with the gate-resistance model), the top level `lna_top`, and `lna`, which joins the leaves' schematics to it |
+| `benches/` | ngspice decks: `sp`, `noise`, `p1db`, `tran`, `blocker`, `loop` (loop gain and supply impedance), `bypass_sp` and `bypass` (S-parameters, compression, two-tone and stress in bypass), `modes` (off current, turn-on and mode changes), `mode_stress` (device stress through every mode change), `two_tone` with its configuration, and one `leaf_*` deck for each leaf's own row |
 | `measure/` | the figures that the benches print (K and Delta, noise figure, compression, tone gain, device stress, loop gain, supply impedance, two-tone IIP3), the mismatch spread, the parasitic table, the Touchstone files and the readers of run folders |
 | `model/` | the model: cubic fits, the cascade, the two-tone spectrum, and bench model with its block decks |
 | `tests/` | tests of the measurement code, the model, the datasheet generators, the finger merging and the layout primitives, with their inputs in `tests/cases/` and the planted faults in `tests/faults/` |
