@@ -620,16 +620,36 @@ def band_devices(d, links, right):
         [(N, ["idle"], ["iref", "gnd"], 4.0, 0.15, False)],
         [(N, ["idle"], ["vbias2", "gnd"], 0.42, 1.0, False)],
     ]
-    reserved = [links[net][0] for net in ("drive", "vbias2", "copy", "active", "iref")]
+    reserved = [links[net][0] for net in ("drive", "vbias2", "copy", "active", "iref")] + list(right.values())
     wells = {"vdd": [], "rail": []}
     well_net = "vdd"
     pins = {}
 
-    def clear(x, width):
-        for r in reserved:
-            if x - 0.6 < r < x + width + 0.6:
-                return clear(r + 0.6, width)
-        return x
+    def plan(slot, x):
+        """Left edges of the slot's devices from x, the x of every riser and pin, and where it ends."""
+        shared = len(slot) == 2 and slot[0][1][0] == slot[1][1][0]
+        lefts, taken = [], []
+        cursor = x
+        for kind, gates, columns, w, length, lvt in slot:
+            if kind == N and not shared:
+                taken.append(cursor)
+                cursor += PIN_PITCH - 0.145
+            lefts.append(cursor)
+            taken += [cursor + 0.145 + i * (0.29 + length) for i, net in enumerate(columns)
+                      if net not in ("gnd", "rail", "vdd") or kind == N and net != "gnd"]
+            cursor += len(gates) * (0.29 + length) + 0.29 + 0.15
+        if shared or slot[-1][0] == P:
+            cursor = cursor - 0.15 - 0.145 + PIN_PITCH
+            taken.append(cursor)
+        return lefts, taken, cursor
+
+    def clear(x, slot):
+        """First x from which no reserved riser lands within 0.45 um of one of the slot's own."""
+        while True:
+            _, taken, _ = plan(slot, x) if slot else (None, [x], x)
+            if all(abs(r - t) >= 0.45 for r in reserved for t in taken):
+                return x
+            x += 0.05
 
     x = start + 1.2 + 0.9
     for slot in slots:
@@ -638,15 +658,14 @@ def band_devices(d, links, right):
             well_net = "rail"
             continue
         if isinstance(slot, str):
-            x = clear(x, 0.3) + 0.3
+            x = clear(x + 0.3, None)
             if slot == "local":
                 channel.riser("local", x, mirror.top - 0.205)
             else:
                 pins[slot] = x
             x += 0.9
             continue
-        width = sum(len(gates) * (0.29 + length) + 0.29 + 0.6 for _, gates, _, _, length, _ in slot)
-        cursor = clear(x, width + 0.9)
+        cursor = clear(x, slot)
         shared = len(slot) == 2 and slot[0][1][0] == slot[1][1][0]
         straps = []
         for kind, gates, columns, w, length, lvt in slot:
