@@ -1,12 +1,4 @@
-"""Bias leaf: the pfet mirror under the output decaps, the reference and replicas beside it,
-and the mode control in a band along the top.
-
-The control band has its nfets in one row and its pfets in another, with a channel of
-met3 tracks between them. Every source, drain and gate that is not on a supply reaches
-its net's track through a met2 riser of its own, so no two risers share an x. The
-band's rail and bypass capacitors sit at its left end, and the filter bridges and
-cascode followers in a column at the right of the resistors.
-"""
+"""Bias leaf: the pfet mirror under the output decaps, the reference and replicas beside it, the mode control along the top."""
 
 import pathlib
 import sys
@@ -51,11 +43,10 @@ STRAP_PITCH = 1.1
 BAND_STRIP = 40.25     # bottom of its substrate strip
 NFET_TOP = 46.2        # nfet diffusions hang from here
 CHANNEL_PITCH = 0.66
-RISER = 0.26           # met2 riser, as wide as a column's met1
+TRACKS = 13
+RISER = 0.28           # met2 riser, as wide as a via2 pad
 PIN_PITCH = 0.44       # riser to riser
 PLATE_GAP = 3.0        # between bottom plates, room for a via stack with 1.2 um each side
-
-# mode control devices: (name, gates, columns, width, length)
 N, P = "n", "p"
 
 
@@ -125,7 +116,9 @@ def hline(d, layer, y, x0, x1, width=0.32):
 
 
 class Channel:
-    """Met3 tracks between the band's rows, one net a track segment, packed from the left."""
+    """Met3 tracks between the band's nfet and pfet rows, packed from the left. Every source,
+    drain and gate off the supplies reaches its net's track on a met2 riser at an x of its
+    own, so risers never cross."""
 
     def __init__(self, d, bottom, top):
         self.d = d
@@ -162,7 +155,7 @@ class Channel:
                 k = len(ends)
                 ends.append(right)
             y = snap(self.bottom + k * CHANNEL_PITCH)
-            if y > self.top:
+            if y > self.top + 0.001:
                 raise ValueError(f"the channel needs more than {len(ends)} tracks")
             self.y[net] = y
             hline(d, "met3", y, left - 0.165, right + 0.165, width=0.34)
@@ -429,8 +422,8 @@ def draw():
     # control band along the top
     links = {"drive": (drive_x, drive_y), "vbias2": (riser.cx, vbias2_top - 0.3),
              "copy": (copy_riser.cx, copy_riser.top), "active": (vstack.bars["active"].cx, vstack.bars["active"].cy),
-             "iref": (ref.bars["iref"].right - 1.5, ref.bars["iref"].cy), "mirror": well}
-    band = band_devices(d, links, right)
+             "iref": (ref.bars["iref"].right - 1.5, ref.bars["iref"].cy)}
+    band = band_devices(d, links, right, well)
 
     # substrate ring, with the REF sources, XRR3 and the decaps' bottom plates on it
     ground = tap_ring(d, d.bbox().grow(1.0))
@@ -525,11 +518,10 @@ def right_column(d, x, cas1_end, cas_link, vcas_heads):
     return {net: verticals[net] for net in ("release", "rail", "vdd")}
 
 
-def band_devices(d, links, right):
+def band_devices(d, links, right, mirror):
     """Mode control, header and rail along the top, wired through one channel."""
-    mirror = links["mirror"]
     strip_top = BAND_STRIP + TAP
-    channel = Channel(d, NFET_TOP + 1.1, NFET_TOP + 1.1 + 16 * CHANNEL_PITCH)
+    channel = Channel(d, NFET_TOP + 1.1, NFET_TOP + 1.1 + (TRACKS - 1) * CHANNEL_PITCH)
     pfet_bottom = channel.top + 1.1
     rows = []
 
@@ -570,8 +562,7 @@ def band_devices(d, links, right):
         y = exits[net][1]
         d.rect("met4", Box(top.right - 1.0, y - 0.3, gap_x + 0.3, y + 0.3))
         via(d, Box(gap_x - 0.3, y - 0.3, gap_x + 0.3, y + 0.3), "met2", "met4")
-        hline(d, "met2", y, gap_x, exits[net][0], width=0.6 if net == "release" else 0.32)
-    hline(d, "met2", rail_y, 0.5 + 15.2 + PLATE_GAP / 2, rail_end.right - 0.3)
+        hline(d, "met2", y, gap_x, exits[net][0])
     for net, (ex, ey) in exits.items():
         channel.riser(net, ex, ey, cut=False)
 
@@ -626,7 +617,7 @@ def band_devices(d, links, right):
     pins = {}
 
     def plan(slot, x):
-        """Left edges of the slot's devices from x, the x of every riser and pin, and where it ends."""
+        """Left edges of the slot's devices from x, and the x of every riser and pin it puts in the channel."""
         shared = len(slot) == 2 and slot[0][1][0] == slot[1][1][0]
         lefts, taken = [], []
         cursor = x
@@ -639,14 +630,13 @@ def band_devices(d, links, right):
                       if net not in ("gnd", "rail", "vdd") or kind == N and net != "gnd"]
             cursor += len(gates) * (0.29 + length) + 0.29 + 0.15
         if shared or slot[-1][0] == P:
-            cursor = cursor - 0.15 - 0.145 + PIN_PITCH
-            taken.append(cursor)
-        return lefts, taken, cursor
+            taken.append(cursor - 0.15 - 0.145 + PIN_PITCH)
+        return lefts, taken
 
     def clear(x, slot):
         """First x from which no reserved riser lands within 0.45 um of one of the slot's own."""
         while True:
-            _, taken, _ = plan(slot, x) if slot else (None, [x], x)
+            taken = plan(slot, x)[1] if slot else [x]
             if all(abs(r - t) >= 0.45 for r in reserved for t in taken):
                 return x
             x += 0.05
@@ -654,6 +644,7 @@ def band_devices(d, links, right):
     x = start + 1.2 + 0.9
     for slot in slots:
         if slot == "well":
+            # the vdd well ends, and the rail well starts past the n-well spacing
             x += 3.0
             well_net = "rail"
             continue
@@ -665,42 +656,37 @@ def band_devices(d, links, right):
                 pins[slot] = x
             x += 0.9
             continue
-        cursor = clear(x, slot)
+
+        lefts, taken = plan(slot, clear(x, slot))
         shared = len(slot) == 2 and slot[0][1][0] == slot[1][1][0]
         straps = []
-        for kind, gates, columns, w, length, lvt in slot:
+        for (kind, gates, columns, w, length, lvt), left in zip(slot, lefts):
             net = gates[0]
             if kind == N:
-                if not shared:
-                    pin = cursor
-                    cursor += PIN_PITCH - 0.145
-                row = mos_row(d, cursor, NFET_TOP - w, w, length, gates, columns, lvt=lvt)
+                row = mos_row(d, left, NFET_TOP - w, w, length, gates, columns, lvt=lvt)
                 via_y = NFET_TOP - min(0.25, w / 2)
             else:
-                row = mos_row(d, cursor, pfet_bottom, w, length, gates, columns, kind="p", buses={"below": [net]})
+                row = mos_row(d, left, pfet_bottom, w, length, gates, columns, kind="p", buses={"below": [net]})
                 via_y = pfet_bottom + min(0.25, w / 2)
                 wells[well_net].append(row)
             rows.append((kind, row))
             bar = row.bars[net]
             if kind == N and not shared:
-                channel.gate(net, pin, [(bar.cx, bar.cy)])
+                channel.gate(net, left - PIN_PITCH + 0.145, [(bar.cx, bar.cy)])
             else:
                 straps.append((bar.cx, bar.cy))
+
+            # sources on gnd drop to the strip, those on rail and vdd rise to their n-taps later
             for column, metal in row.columns:
                 if kind == N and column == "gnd":
                     d.rect("met1", Box(metal.left, BAND_STRIP + 0.2, metal.right, metal.bottom + 0.1))
-                elif kind == P and column in ("rail", "vdd"):
-                    continue
-                else:
+                elif kind == N or column not in ("rail", "vdd"):
                     if w < 0.5:
                         d.rect("met1", Box(metal.left, via_y - 0.16, metal.right, via_y + 0.16))
                     channel.riser(column, metal.cx, via_y)
-            cursor = row.diff.right + 0.15
         if straps:
-            pin = cursor - 0.15 - 0.145 + PIN_PITCH
-            channel.gate(slot[-1][1][0], pin, straps)
-            cursor = pin
-        x = cursor + 0.9
+            channel.gate(slot[-1][1][0], taken[-1], straps)
+        x = max(taken[-1], row.diff.right + 0.15) + 0.9
 
     # links below the band and exits to the right column
     for net in ("drive", "vbias2", "copy", "active", "iref"):
@@ -767,7 +753,7 @@ def band_devices(d, links, right):
 
     # substrate strip along the bottom of the band
     strip = tap_strip(d, Box(-0.5, BAND_STRIP, right["release"] - 1.0, strip_top), "p")
-    return {"strip": strip, "pins": pins, "pin_from": pin_from, "tracks": len(set(ys.values()))}
+    return {"strip": strip, "pins": pins, "pin_from": pin_from}
 
 
 if __name__ == "__main__":
