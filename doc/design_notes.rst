@@ -786,3 +786,14 @@ corner. Its bypass and off segments now last only as long as the switches' gates
 need, and the step is 25 ps, which gives 4.1 us and 8.6 to 11.6 minutes a corner on
 a loaded machine. At ff_cold the greatest stress read 1.8746 V at 25 ps against
 1.8738 V at 16 ps.
+
+Off current read during the settling after power-up
+---------------------------------------------------
+
+The first whole run with every leaf extracted read off_current as 10.44 uA at ss_cold
+against its 10 uA limit (8.4 uA with the bias on its schematic). The modes bench took
+the mean from 0.3 to 0.6 us after power-up, while the followers that lift the cascode
+gates were still charging the cascode decaps through subthreshold current. Over that
+window the supply current fell from 12.1 to 7.3 uA in 50 ns steps, so the window held
+the end of power-up and not the off mode. The bench now stays off until 1.0 us and
+reads the mean from 0.7 us, and every later edge moves by 0.4 us.
