@@ -233,3 +233,89 @@ by reading the plan and the specification.
        10 GHz with stage 2 extracted.
      - Each M4 column's met1 stops at its own bus, which leaves 37 fF.
      - Row k at every corner on the extracted leaves, least 88 (ff_cold).
+
+Third round
+-----------
+
+The third release was measured against its figures, and the plan for the modes and
+the whole core was read by a reviewer with no part in it. G1 was measured by adding
+a lumped resistor to the extracted leaves. R13 to R16 come from the review, which
+worked by hand against the netlists and the kit. The figures in the last column come
+from the whole run of ``signoff run signoff/lna.toml`` at the fourth release, with
+all five leaves extracted, unless the row names another run.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 10 34 30 30
+
+   * - Id
+     - Severity
+     - Failing case
+     - Fix
+     - Covered by
+   * - G1
+     - serious
+     - The kit's nfet_01v8 has no gate resistance, and extraction gives
+       capacitance only, so no bench saw the gate poly. M1's 64 fingers of 5 um,
+       contacted at one end, give about 8.4 ohm. Added at the stage-1 input on
+       the extracted leaves it moved NF from 2.61 to 3.18 dB at tt and from 3.48
+       to 4.12 dB at ss_hot, and S21 down by 0.67 dB.
+     - A gate-resistance model for each of M1 to M4 in
+       ``spice/parasitics.spice``, computed from the drawn fingers (sheet
+       resistance, finger width and length, one or two contacted ends, the
+       contacts), with the scale parameter gate_scale, placed in the top netlist.
+       M1 is now contacted at both ends, through 357 contacts, and Lg and L1 were
+       retuned with the model in.
+     - Rows nf and s21 at every corner with the model in (NF at most @NF_WORST@,
+       S21 at least @S21_WORST@); the gate case of ``make parasitics``; sp and
+       noise at tt and ss_hot with gate_scale = 0 against the whole run (NF
+       2.67 against @NF_TT@ dB at tt and 3.62 against @NF_SS_HOT@ dB at ss_hot,
+       least S21 14.49 against @S21_TT@ dB at tt, extracted leaves).
+   * - R13
+     - serious
+     - Every bench fed iref from a source on vdd and read supply current from
+       vdd, so a reference left on in off mode counted 100 uA against a 10 uA
+       limit, and gating the iref diode lets the pin run away. Gating the bias by
+       en alone would leave 0.32 to 0.42 mA on in bypass.
+     - The receiver stops iref whenever the amplifier is off (stated in the
+       datasheet). The bias runs only for en high and bypass low, XMIREF holds
+       the iref pin near gnd while off, and the mode benches step iref with the
+       pins.
+     - Rows off_current (at most @OFF_WORST@) and bypass_power (@BYPASS_POWER@ at
+       tt); the modes bench's case with the reference left on, which prints the
+       held pin (@IREF_HELD@ over the five corners).
+   * - R14
+     - serious
+     - With the vcas divider off, vcas1 and vcas2 fall to 0 V while the drains
+       stay at vdd, so M2 and M4 sit at 1.98 V gate to drain at ff_cold, and the
+       bypass swing stepped up by the tap would take M4 to about 2.4 V at 0 dBm.
+     - While off, followers from vdd lift vcas1 and vcas2 to a threshold under
+       the control rail, and the mirror and the divider sit on a supply held at
+       the same level, so no device keeps the full supply from gate to drain
+       or gate to bulk. The bias starts and stops in a fixed order (see the design
+       notes). M1 to M4, the clamps, the gate shunt and every device of the bias
+       and bypass leaves are judged in bypass, through the mode changes and in
+       off mode.
+     - Rows bypass_stress (at most @BYPASS_STRESS@) and mode_switch_stress (at
+       most @MODE_STRESS@) at every corner.
+   * - R15
+     - serious
+     - A series nfet with its channel at vdd / 2 and its body at gnd has 0.81 V
+       of gate drive at ss_cold against a threshold raised by the body, so the
+       bypass path would be open there.
+     - The path is held at 0 V, the series switches sit in isolated p-wells with
+       their bodies behind 22 kohm to the path's middle and their gates fed
+       through 276 kohm from the control rail, so both follow the channel. Each
+       is 100 um, about 11 ohm at ss_cold, where the 20 mA peak of +10 dBm drops
+       0.22 V. Their off capacitance is part of the high-gain retune and the
+       noise runs.
+     - Rows bypass_s21 (@BYPASS_S21@ over the five corners) and bypass_icp1
+       (least @BYPASS_ICP1@) at every corner, ss_cold included; row nf at every
+       corner with the switches present.
+   * - R16
+     - moderate
+     - A thin-oxide MOS decap across the supply sits at 1.98 V at ff_cold and
+       reaches about 2.02 V in the bond's ring during the 20 ns power-up.
+     - Thick-oxide nfet_g5v0d10v5 capacitance under the MIM.
+     - Not built at this release. The supply decap is drawn with the whole core
+       as one cell, and this row is covered there.
