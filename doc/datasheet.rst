@@ -72,7 +72,7 @@ Pins
      - input
      - 100 uA sunk from the receiver's reference in high gain. The receiver must stop
        it whenever the amplifier is off (en low or bypass high). In high gain the pin
-       sits at [final run: least and greatest iref_pin_v of the tran bench] over the
+       sits at 0.74 to 0.79 V (tran bench) over the
        five corners, so a source from vdd has headroom at 1.62 V.
    * - en
      - input
@@ -166,11 +166,14 @@ PLOTS_RUN=FOLDER PLOTS_RUN_NAME=NAME`` writes them into this page, with the mode
 table, the mode and bypass tables and the parasitic table). A figure that a run does
 not give stops the generator, unless the run's report holds its row as pending, and
 then the cell reads "pending". The figures here come from the whole run of ``signoff
-run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
+run signoff/lna.toml`` at the fourth release. That run ended in SIGNOFF FAIL only
+because three rows of the pending list (bypass_s21, bypass_stress and
+mode_switch_stress) no longer failed, and the list then dropped them. The one row
+left open is bypass_iip3, which reads an intercept at ff_hot only (see Bypass).
 
 .. table rows begins
 
-.. list-table:: Rows of the specification and the project, whole run of signoff/lna.toml at the third release (SIGNOFF PASS)
+.. list-table:: Rows of the specification and the project, whole run of signoff/lna.toml at the fourth release (SIGNOFF FAIL)
    :header-rows: 1
    :widths: 8 24 11 5 8 8 8 10 10 8
 
@@ -188,9 +191,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - S21, least across 2.40 to 2.48 GHz
      - at least 11 dB
      - dB
-     - 12.84
-     - 14.78
-     - 16.21
+     - 12.16
+     - 14.15
+     - 15.56
      - 5 corners
      - extracted layout
      - met
@@ -198,9 +201,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Noise figure at 2.44 GHz, 290 K source
      - at most 4.2 dB
      - dB
-     - 1.815
-     - 2.605
-     - 3.48
+     - 2.145
+     - 3.036
+     - 3.995
      - 5 corners
      - extracted layout
      - met
@@ -208,9 +211,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - S11, greatest across 2.40 to 2.48 GHz
      - at most -9 dB
      - dB
-     - -25.21
-     - -24.19
-     - -21.78
+     - -19.02
+     - -16.93
+     - -14.56
      - 5 corners
      - extracted layout
      - met
@@ -218,9 +221,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Input 1 dB compression point at 2.44 GHz
      - at least -22 dBm
      - dBm
-     - -20.47
-     - -18.99
-     - -18.15
+     - -19.96
+     - -18.6
+     - -17.66
      - 5 corners
      - extracted layout
      - met
@@ -228,9 +231,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Rollett K, least from 0.1 to 10 GHz
      - at least 1
      -
-     - 87.75
-     - 192.7
-     - 196
+     - 9.722
+     - 13.13
+     - 16.53
      - 5 corners
      - extracted layout
      - met
@@ -238,9 +241,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Rollett \|Delta\|, greatest from 0.1 to 10 GHz
      - at most 1
      -
-     - 0.9955
-     - 0.9959
-     - 0.9962
+     - 0.9942
+     - 0.9948
+     - 0.9952
      - 5 corners
      - extracted layout
      - met
@@ -248,9 +251,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - IIP3 from a two-tone spectrum of the model
      - at least -13 dBm
      - dBm
-     - -10.85
-     - -9.127
-     - -8.556
+     - -10.52
+     - -8.855
+     - -7.95
      - 5 corners
      - model of the extracted layout
      - met
@@ -268,9 +271,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Transient gain of a 2.44 GHz tone, 50 ohm in and out
      - at least 11 dB
      - dB
-     - 14.98
-     - 14.98
-     - 14.98
+     - 14.36
+     - 14.36
+     - 14.36
      - tt
      - extracted layout
      - met
@@ -278,9 +281,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Transient gain of a 2.44 GHz tone at every corner
      - at least 11 dB
      - dB
-     - 12.9
-     - 14.98
-     - 16.46
+     - 12.23
+     - 14.36
+     - 15.82
      - 5 corners
      - extracted layout
      - met
@@ -288,9 +291,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Output peak to peak after power-up with no input
      - at most 1 mV
      - mV
-     - 3.466e-10
-     - 4.187e-10
-     - 6.391e-09
+     - 2.911e-09
+     - 3.531e-09
+     - 5.051e-08
      - 5 corners
      - extracted layout
      - met
@@ -298,9 +301,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - S21 across the band under mismatch
      - at least 11 dB
      - dB
-     - 14.46
+     - 13.8
      -
-     - 15.06
+     - 14.53
      - 10 mismatch samples at tt
      - extracted layout
      - met
@@ -308,9 +311,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Supply power under mismatch of the bias mirrors
      - at most 12 mW
      - mW
-     - 10.6
+     - 10.45
      -
-     - 11.36
+     - 11.19
      - 10 mismatch samples at tt
      - extracted layout
      - met
@@ -318,9 +321,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Model gain at 2.44 GHz against the transistors, absolute error
      - at most 0.5 dB
      - dB
-     - 0.04072
-     - 0.04813
-     - 0.06132
+     - 0.04028
+     - 0.04772
+     - 0.06085
      - 5 corners
      - model of the extracted layout
      - met
@@ -328,9 +331,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Noise figure at 2.44 GHz, typical
      - at most 3.3 dB (stretch)
      - dB
-     - 2.605
-     - 2.605
-     - 2.605
+     - 3.036
+     - 3.036
+     - 3.036
      - tt
      - extracted layout
      - met (stretch)
@@ -338,19 +341,129 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - S21 ripple across 2.40 to 2.48 GHz, typical
      - at most 1 dB (stretch)
      - dB
-     - 0.6133
-     - 0.6133
-     - 0.6133
+     - 0.611
+     - 0.611
+     - 0.611
      - tt
      - extracted layout
      - met (stretch)
-   * - blocker_stress
-     - Greatest gate-source, gate-drain or drain-source voltage of M1 to M4 and the clamps (and the clamps' gate-bulk) from a 0 dBm in-band burst on
+   * - mode_switch_stress
+     - Greatest gate-source, gate-drain or drain-source voltage of every device of the bias and bypass leaves and of the stages' RF devices (and gate-bulk while a device is off) through every mode change and in off mode, with a 0 dBm tone
      - at most 1.98 V
      - V
-     - 1.523
-     - 1.719
-     - 1.879
+     - 1.731
+     - 1.823
+     - 1.927
+     - 5 corners
+     - extracted layout
+     - met
+   * - off_current
+     - Supply current in off mode with the reference stopped, from a transient
+     - at most 10 uA
+     - uA
+     - 0.7295
+     - 1.744
+     - 2.643
+     - 5 corners
+     - extracted layout
+     - met
+   * - bypass_power
+     - Supply power in bypass with the reference stopped, from a transient
+     - at most 0.2 mW
+     - mW
+     - 0.001324
+     - 0.001324
+     - 0.001324
+     - tt
+     - extracted layout
+     - met
+   * - turn_on
+     - From en rising to a -40 dBm tone's gain within 0.5 dB of its final value
+     - at most 3 us
+     - us
+     - 0.8951
+     - 1.007
+     - 1.57
+     - 5 corners
+     - extracted layout
+     - met
+   * - mode_switch_time
+     - From bypass rising or falling to a -40 dBm tone's gain within 0.5 dB of its final value, the slower of the two
+     - at most 2 us
+     - us
+     - 0.8918
+     - 1.023
+     - 1.485
+     - 5 corners
+     - extracted layout
+     - met
+   * - bypass_s21
+     - S21 in bypass, least across 2.40 to 2.48 GHz
+     - at least -9 dB
+     - dB
+     - -7.874
+     - -5.26
+     - -4.069
+     - 5 corners
+     - extracted layout
+     - met
+   * - bypass_s21_high
+     - S21 in bypass, greatest across 2.40 to 2.48 GHz
+     - at most -3 dB
+     - dB
+     - -6.278
+     - -4.324
+     - -3.42
+     - 5 corners
+     - extracted layout
+     - met
+   * - bypass_s11
+     - S11 in bypass, greatest across 2.40 to 2.48 GHz
+     - at most -9 dB
+     - dB
+     - -18.77
+     - -14.59
+     - -13.92
+     - 5 corners
+     - extracted layout
+     - met
+   * - bypass_icp1
+     - Input 1 dB compression point in bypass at 2.44 GHz
+     - at least 0 dBm
+     - dBm
+     - 9.797
+     - 18.33
+     - 22.65
+     - 5 corners
+     - extracted layout
+     - met
+   * - bypass_iip3
+     - IIP3 in bypass from a transistor two-tone run at 2.42 and 2.46 GHz
+     - at least 10 dBm
+     - dBm
+     -
+     -
+     -
+     -
+     -
+     - pending
+   * - bypass_stress
+     - Greatest gate-source, gate-drain or drain-source voltage of M1 to M4, the clamps, the stage-1 gate shunt and the bypass switches (and gate-bulk of those that are off) on a +10 dBm step in bypass
+     - at most 1.98 V
+     - V
+     - 1.572
+     - 1.8
+     - 1.819
+     - 5 corners
+     - extracted layout
+     - met
+   * - blocker_stress
+     - Greatest gate-source, gate-drain or drain-source voltage of M1 to M4, the clamps and the stage-1 gate shunt (and the gate-bulk of the clamps and the shunt) from a 0 dBm in-band burst on
+     - at most 1.98 V
+     - V
+     - 1.513
+     - 1.709
+     - 1.868
      - 5 corners
      - extracted layout
      - met
@@ -358,9 +471,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Change of a -40 dBm tone's gain, 2 us after a 0 dBm burst against just before it
      - at most 0.5 dB
      - dB
-     - 0.0001417
-     - 0.0001417
-     - 0.0005817
+     - 0.0001171
+     - 0.0001203
+     - 0.0004218
      - 5 corners
      - extracted layout
      - met
@@ -368,9 +481,9 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - Stage-2 loop gain through the supply, greatest across 2.40 to 2.48 GHz
      - at most 0.1
      -
-     - 0.006868
-     - 0.008952
-     - 0.01115
+     - 0.007414
+     - 0.009655
+     - 0.01224
      - 5 corners
      - extracted layout
      - met
@@ -380,7 +493,7 @@ run signoff/lna.toml`` at the third release, which ended in SIGNOFF PASS.
      - ohm
      - 0.1444
      - 0.192
-     - 0.2494
+     - 0.2495
      - 5 corners
      - extracted layout
      - met
@@ -400,15 +513,15 @@ give the best worst corner.
 
 .. figure:: plots/s21.png
 
-   S21, extracted layout, whole run of signoff/lna.toml at the third release.
+   S21, extracted layout, whole run of signoff/lna.toml at the fourth release.
 
 .. figure:: plots/s11.png
 
-   S11, extracted layout, whole run of signoff/lna.toml at the third release.
+   S11, extracted layout, whole run of signoff/lna.toml at the fourth release.
 
 .. figure:: plots/s22.png
 
-   S22, extracted layout, whole run of signoff/lna.toml at the third release.
+   S22, extracted layout, whole run of signoff/lna.toml at the fourth release.
 
 Noise figure
 ------------
@@ -422,7 +535,7 @@ row).
 .. figure:: plots/nf.png
 
    Noise figure against frequency, extracted layout, whole run of signoff/lna.toml
-   at the third release.
+   at the fourth release.
 
 Compression
 -----------
@@ -435,7 +548,7 @@ power. The gain at each step and the 1 dB point come from ``measure/post.py`` an
 .. figure:: plots/compression.png
 
    Gain against input power with the 1 dB points circled, extracted layout, whole run
-   of signoff/lna.toml at the third release.
+   of signoff/lna.toml at the fourth release.
 
 Blocker
 -------
@@ -449,7 +562,7 @@ voltage sets the stress at four corners and M2's at ss_cold.
 
 .. table blocker begins
 
-.. list-table:: Blocker bench, whole run of signoff/lna.toml at the third release (extracted layout)
+.. list-table:: Blocker bench, whole run of signoff/lna.toml at the fourth release (extracted layout)
    :header-rows: 1
 
    * - Corner
@@ -460,34 +573,34 @@ voltage sets the stress at four corners and M2's at ss_cold.
      - Gain change after 2 us (dB)
    * - tt
      - 0.0
-     - 1.719
+     - 1.709
      - M4 drain-source
-     - 15.04
-     - 0.0001417
+     - 14.42
+     - 0.0001203
    * - ss_hot
      - 0.0
-     - 1.568
-     - M4 drain-source
-     - 14.07
-     - 0.0001654
+     - 1.604
+     - SHUNT drain-source
+     - 13.46
+     - 0.0001171
    * - ss_cold
      - 0.0
-     - 1.632
-     - M2 drain-source
-     - 14.94
-     - 0.0001542
+     - 1.636
+     - SHUNT drain-source
+     - 14.29
+     - 0.0001495
    * - ff_cold
      - 0.0
-     - 1.879
+     - 1.868
      - M4 drain-source
-     - 16.55
-     - 0.0001697
+     - 15.9
+     - 0.0001688
    * - ff_hot
      - 0.0
-     - 1.523
+     - 1.513
      - M4 drain-source
-     - 12.91
-     - 0.0005817
+     - 12.24
+     - 0.0004218
 
 .. table blocker ends
 
@@ -498,7 +611,7 @@ burst and the burst itself, and the right half the window of the gain after it.
 .. figure:: plots/blocker.png
 
    Output and M4 drain-source voltage under the burst at ff_cold, extracted layout,
-   whole run of signoff/lna.toml at the third release.
+   whole run of signoff/lna.toml at the fourth release.
 
 Modes
 -----
@@ -592,10 +705,13 @@ as far as its compliance allows.
      - held near gnd by XMIREF
    * - off with 100 uA left on
      - 100 uA, to be avoided
-     - a few tens of mV, at each corner in the mode table under Mode changes
+     - 16 to 169 mV over the five corners, in the mode table under Mode changes
 
-With the reference left on, the supply also carries the 100 uA (``held_current_ua``
-of the modes bench).
+The modes bench reads the held pin from 0.1 to 0.3 us after en falls. The bias is
+still shutting down there at the slow and hot corners, so the pin reads highest at
+ss_cold (169 mV) and the supply carries 0.29 to 1.29 mA in that window
+(``held_current_ua``), more than the 100 uA that a reference left on adds once the
+amplifier is off.
 
 Bypass
 ------
@@ -621,12 +737,74 @@ table gives both slopes beside IIP3.
 Row bypass_stress takes the greatest gate-source, gate-drain and drain-source voltage
 over the held +10 dBm step of M1 to M4, the clamps, the stage-1 gate shunt and the
 three bypass switches. The gate-bulk voltage counts as well for those that are off in
-bypass (M1, M3, the clamps and XMS3). [final run: which pair sets the stress, and at
-which corner.]
+bypass (M1, M3, the clamps and XMS3). XMS1's gate-drain voltage sets the stress at
+every corner, at most 1.82 V at ff_cold.
 
 .. table bypass begins
 
-The bypass table is written here by ``make tables`` from the whole run of this release.
+.. list-table:: Bypass bench, whole run of signoff/lna.toml at the fourth release (extracted layout)
+   :header-rows: 1
+
+   * - Corner
+     - S21 least (dB)
+     - S21 greatest (dB)
+     - S11 greatest (dB)
+     - ICP1 (dBm)
+     - IIP3 (dBm)
+     - IM3 slope (dB/dB)
+     - Tone slope (dB/dB)
+     - Stress at +10 dBm (V)
+     - Where
+   * - tt
+     - -5.26
+     - -4.324
+     - -14.59
+     - 18.33
+     - pending
+     - 4.15
+     - 0.87
+     - 1.8
+     - lna_bypass XMS1 gate-drain
+   * - ss_hot
+     - -6.712
+     - -5.436
+     - -14.58
+     - 20.3
+     - pending
+     - 4.85
+     - 0.90
+     - 1.699
+     - lna_bypass XMS1 gate-drain
+   * - ss_cold
+     - -4.316
+     - -3.847
+     - -18.77
+     - 12.16
+     - pending
+     - 8.44
+     - 0.91
+     - 1.667
+     - lna_bypass XMS1 gate-drain
+   * - ff_cold
+     - -4.069
+     - -3.42
+     - -15.09
+     - 9.797
+     - pending
+     - 3.52
+     - 0.83
+     - 1.819
+     - lna_bypass XMS1 gate-drain
+   * - ff_hot
+     - -7.874
+     - -6.278
+     - -13.92
+     - 22.65
+     - 11.19
+     - 3.07
+     - 0.96
+     - 1.572
+     - lna_bypass XMS1 gate-drain
 
 .. table bypass ends
 
@@ -636,13 +814,13 @@ drawn across it.
 
 .. figure:: plots/bypass_s21.png
 
-   S21 in bypass, [final run: netlist kind], whole run of signoff/lna.toml at the
-   fourth release.
+   S21 in bypass, extracted layout, whole run of signoff/lna.toml at the fourth
+   release.
 
 .. figure:: plots/bypass_s11.png
 
-   S11 in bypass, [final run: netlist kind], whole run of signoff/lna.toml at the
-   fourth release.
+   S11 in bypass, extracted layout, whole run of signoff/lna.toml at the fourth
+   release.
 
 Mode changes
 ------------
@@ -658,9 +836,8 @@ mean over the last 100 ns before the next edge.
 Row off_current is the mean supply current from 0.3 to 0.6 us and row turn_on the time
 from en rising. Row mode_switch_time is the slower of the changes into bypass and back
 to high gain, and the table gives both. Row bypass_power is the mean supply power over
-the last 0.5 us of bypass. At tt the amplifier turns on in [final run: turn_on_us at
-tt], the change into bypass takes [final run: to_bypass_us at tt] and the return to
-high gain [final run: to_high_gain_us at tt].
+the last 0.5 us of bypass. At tt the amplifier turns on in 1.01 us, the change into
+bypass takes 0.22 us and the return to high gain 1.02 us.
 
 The mode_stress bench passes through each of the six mode changes once under a 0 dBm
 tone: off, high gain from 0.5 us, bypass from 1.6 us, off from 2.0 us, bypass again
@@ -668,11 +845,86 @@ from 2.3 us, high gain from 2.7 us and off from 3.8 us to 4.1 us. Row mode_switc
 greatest gate-source, gate-drain and drain-source voltage over the whole run of every
 device of lna_bias and lna_bypass and of the stages' RF devices (M1 to M4, the clamps
 and the gate shunt), and the gate-bulk voltage of each device while it is off.
-[final run: the worst pair and its corner.]
+The gate-bulk voltage of M3 while it is off sets the figure at four corners, at most
+1.93 V at ss_cold, and M2's drain-source voltage at ff_hot.
 
 .. table modes begins
 
-The mode table is written here by ``make tables`` from the whole run of this release.
+.. list-table:: Mode benches, whole run of signoff/lna.toml at the fourth release (extracted layout)
+   :header-rows: 1
+
+   * - Corner
+     - Off current (uA)
+     - Bypass power (mW)
+     - Turn-on (us)
+     - Into bypass (us)
+     - Back to high gain (us)
+     - Gain, high gain (dB)
+     - Gain, bypass (dB)
+     - Gain, high gain again (dB)
+     - iref held, reference on (mV)
+     - Stress (V)
+     - Where
+   * - tt
+     - 1.744
+     - 0.001324
+     - 1.007
+     - 0.223
+     - 1.023
+     - 14.25
+     - -4.414
+     - 14.25
+     - 22.37
+     - 1.823
+     - M3 gate-bulk
+   * - ss_hot
+     - 0.7295
+     - 0.0005053
+     - 0.9803
+     - 0.2984
+     - 0.9738
+     - 13.36
+     - -5.566
+     - 13.36
+     - 111.6
+     - 1.749
+     - M3 gate-bulk
+   * - ss_cold
+     - 2.556
+     - 7.054e-05
+     - 1.57
+     - 0.3246
+     - 1.485
+     - 14.01
+     - -3.889
+     - 14
+     - 169.3
+     - 1.927
+     - M3 gate-bulk
+   * - ff_cold
+     - 2.643
+     - 0.003364
+     - 1.082
+     - 0.1738
+     - 1.095
+     - 15.68
+     - -3.48
+     - 15.68
+     - 15.59
+     - 1.875
+     - M3 gate-bulk
+   * - ff_hot
+     - 1.896
+     - 0.003118
+     - 0.8951
+     - 0.3475
+     - 0.8918
+     - 12.21
+     - -6.445
+     - 12.21
+     - 117.4
+     - 1.731
+     - M2 drain-source
 
 .. table modes ends
 
@@ -684,8 +936,8 @@ reference left on.
 
 .. figure:: plots/modes.png
 
-   Gain of a -40 dBm tone and supply current through the modes at tt, [final run:
-   netlist kind], whole run of signoff/lna.toml at the fourth release.
+   Gain of a -40 dBm tone and supply current through the modes at tt, extracted
+   layout, whole run of signoff/lna.toml at the fourth release.
 
 Mismatch
 --------
@@ -828,7 +1080,7 @@ takes about 40 s a corner.
 
 .. table model begins
 
-.. list-table:: Bench model, whole run of signoff/lna.toml at the third release (model of the extracted layout)
+.. list-table:: Bench model, whole run of signoff/lna.toml at the fourth release (model of the extracted layout)
    :header-rows: 1
 
    * - Corner
@@ -840,45 +1092,45 @@ takes about 40 s a corner.
      - Stage 1 fit, source (dBm)
      - Stage 2 fit, in2 (mV peak)
    * - tt
-     - -9.127
-     - 15.11
-     - 15.15
-     - 0.04813
-     - 2.616
-     - -32.0 to -12.0
-     - 39 to 385
+     - -8.855
+     - 14.49
+     - 14.53
+     - 0.04772
+     - 3.05
+     - -31.5 to -11.5
+     - 38 to 380
    * - ss_hot
-     - -9.114
-     - 14.07
-     - 14.12
-     - 0.05425
-     - 3.496
-     - -31.6 to -11.6
-     - 34 to 338
+     - -8.767
+     - 13.46
+     - 13.51
+     - 0.05392
+     - 4.015
+     - -31.0 to -11.0
+     - 33 to 332
    * - ss_cold
-     - -10.09
-     - 15.09
-     - 15.13
-     - 0.04072
-     - 2.187
-     - -32.5 to -12.5
-     - 41 to 410
+     - -9.703
+     - 14.44
+     - 14.48
+     - 0.04028
+     - 2.589
+     - -32.0 to -12.0
+     - 40 to 402
    * - ff_cold
-     - -10.85
-     - 16.65
-     - 16.69
-     - 0.04356
-     - 1.821
-     - -34.3 to -14.3
-     - 43 to 430
+     - -10.52
+     - 16.01
+     - 16.05
+     - 0.04296
+     - 2.153
+     - -33.9 to -13.9
+     - 43 to 425
    * - ff_hot
-     - -8.556
-     - 12.86
-     - 12.93
-     - 0.06132
-     - 3.469
-     - -31.7 to -11.7
-     - 35 to 348
+     - -7.95
+     - 12.19
+     - 12.25
+     - 0.06085
+     - 3.99
+     - -31.1 to -11.1
+     - 34 to 344
 
 .. table model ends
 
@@ -939,84 +1191,93 @@ leaves' schematics, which have no estimated wire loads left inside the leaves.
      - Greatest abs(Z) vdd_core to gnd in band (ohm)
    * - none
      - schematic
-     - 2.481
-     - 2.590
-     - 17.20
-     - -85.9
-     - 2.25
-     - 1197
+     - 2.501
+     - 2.734
+     - 16.81
+     - -74.6
+     - 2.29
+     - 18
      - ideal supply
    * - pads
      - schematic
-     - 2.481
-     - 2.631
-     - 17.13
-     - -86.0
-     - 2.29
-     - 1209
+     - 2.500
+     - 2.780
+     - 16.69
+     - -74.7
+     - 2.34
+     - 23
      - ideal supply
    * - ground returns
      - schematic
-     - 2.481
-     - 2.638
-     - 15.52
-     - -84.4
-     - 2.47
-     - 430
+     - 2.497
+     - 2.798
+     - 15.24
+     - -73.1
+     - 2.50
+     - 25
      - ideal supply
    * - supply bond
      - schematic
-     - 2.484
-     - 2.590
-     - 17.23
-     - -79.8
-     - 2.25
-     - 258
+     - 2.504
+     - 2.734
+     - 16.85
+     - -72.9
+     - 2.28
+     - 18
      - 0.438
    * - bypass ESL
      - schematic
-     - 2.482
-     - 2.590
-     - 17.21
-     - -85.9
-     - 2.25
-     - 948
+     - 2.502
+     - 2.734
+     - 16.81
+     - -74.6
+     - 2.29
+     - 18
      - ideal supply
    * - bias lines
      - schematic
-     - 2.481
-     - 2.590
-     - 17.29
-     - -86.2
-     - 2.25
-     - 1206
+     - 2.501
+     - 2.734
+     - 16.89
+     - -74.6
+     - 2.29
+     - 20
+     - ideal supply
+   * - gate poly
+     - schematic
+     - 2.497
+     - 2.729
+     - 16.67
+     - -74.3
+     - 2.57
+     - 20
      - ideal supply
    * - all
      - schematic
-     - 2.482
-     - 2.681
-     - 15.62
-     - -79.6
-     - 2.50
-     - 357
+     - 2.492
+     - 2.824
+     - 15.16
+     - -73.4
+     - 2.84
+     - 36
      - 0.214
    * - all, gnd_in on the core's downbond
      - schematic
-     - 2.482
-     - 2.681
-     - 15.62
-     - -81.7
-     - 2.50
-     - 356
+     - 2.492
+     - 2.824
+     - 15.16
+     - -74.4
+     - 2.84
+     - 38
      - 0.214
    * - all, extracted leaves
      - extracted
-     - 2.361
-     - 2.422
-     - 15.15
-     - -75.4
-     - 2.61
-     - 193
+     - 2.364
+     - 2.491
+     - 14.53
+     - -67.4
+     - 3.04
+     - 13
      - 0.192
 
 .. table parasitics ends
@@ -1033,8 +1294,10 @@ the S21 peak from 2.48 to 2.36 GHz through the finger and clamp capacitance on d
 the tank.
 
 The gate poly case places the gate-resistance models of M1 to M4 alone, with M1
-contacted at both ends and M2 to M4 at one. [final run: what it moved in S21 at
-2.44 GHz and in noise figure, make parasitics.]
+contacted at both ends and M2 to M4 at one. On the schematic leaves it costs 0.14 dB
+of S21 at 2.44 GHz and 0.29 dB of noise figure. On the extracted leaves, sp and noise
+with gate_scale = 0 against the whole run read 2.67 against 3.04 dB of noise figure at
+tt and 3.62 against 4.00 dB at ss_hot, and 14.49 against 14.15 dB of least S21 at tt.
 
 The supply bond alone gives 0.44 ohm from vdd_core to gnd, above the 0.3 ohm of row
 supply_z. The bypass ESL brings it to 0.21 ohm, because 50 pH partly cancels the
@@ -1063,4 +1326,4 @@ whole run, ``make two-tone`` and ``make parasitics`` by
 
 ::
 
-   make plots tables PLOTS_RUN_NAME="whole run of signoff/lna.toml at the third release"
+   make plots tables PLOTS_RUN_NAME="whole run of signoff/lna.toml at the fourth release"

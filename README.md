@@ -48,44 +48,63 @@ present.
 
 ## Results
 
-The extracted columns come from one whole run of `signoff run signoff/lna.toml` at
-this release, with all four leaves drawn and extracted and every parasitic model
-present. The schematic column is the whole run of the previous release, on the
-schematic with estimated wire loads. The worst column is the worst of the five
-corners of the specification. The blocker, loop and supply rows are the project's
-own.
+Every figure below comes from one whole run of `signoff run signoff/lna.toml` at this
+release, with all five leaves drawn and extracted and every parasitic model present,
+gate resistance included. The worst column is the worst of the five corners of the
+specification. The high-gain rows are judged with the bypass leaf present and off. The
+blocker, loop, supply and mode rows are the project's own.
 
-| Figure | Schematic, tt | Extracted, tt | Extracted, worst corner | Limit |
-| --- | --- | --- | --- | --- |
-| S21, least across 2.40 to 2.48 GHz | 15.2 dB | 14.8 dB | 12.8 dB (ff_hot) | at least 11 dB |
-| Noise figure at 2.44 GHz, 290 K source | 2.60 dB | 2.61 dB | 3.48 dB (ss_hot) | at most 4.2 dB (3.3 dB stretch, typical) |
-| S11, greatest in band | -22.0 dB | -24.2 dB | -21.8 dB (ff_hot) | at most -9 dB |
-| Input 1 dB compression at 2.44 GHz | -19.2 dBm | -19.0 dBm | -20.5 dBm (ff_cold) | at least -22 dBm |
-| Rollett K, least from 0.1 to 10 GHz | 383 | 193 | 88 (ff_cold) | above 1 |
-| abs(Delta), greatest from 0.1 to 10 GHz | 0.9959 | 0.9959 | 0.9962 (ff_cold) | below 1 |
-| S21 ripple in band | 0.12 dB | 0.61 dB | | under 1 dB (stretch, typical) |
-| Supply power, idle | 10.88 mW | 10.88 mW | 11.36 mW (worst of 10 mismatch samples) | at most 12 mW, typical |
-| Transient gain, -40 dBm tone | 15.2 dB | 15.0 dB | 12.9 dB (ff_hot) | at least 11 dB |
-| Output peak to peak after power-up | 5e-10 mV | 4e-10 mV | 6e-9 mV (ss_cold) | at most 1 mV |
-| Device stress under a 0 dBm burst | 1.79 V | 1.72 V | 1.88 V (ff_cold) | at most 1.98 V |
-| Gain change 2 us after the burst | 0.0001 dB | 0.0001 dB | 0.0006 dB (ff_hot) | at most 0.5 dB |
-| Stage-2 loop gain through the supply, in band | 0.010 | 0.009 | 0.011 (ss_hot) | below 0.1 |
-| vdd_core to gnd impedance, in band | 0.21 ohm | 0.19 ohm | 0.25 ohm (ss_hot) | at most 0.3 ohm |
-| S12, greatest in band | -79.9 dB | -75.4 dB | -73.6 dB (ff_hot) | |
-| IIP3, model, two-tone spectrum | not run | -9.13 dBm | -10.85 dBm (ff_cold) | at least -13 dBm |
-| Model gain at 2.44 GHz against the transistors | not run | 0.048 dB | 0.061 dB (ff_hot) | at most 0.5 dB |
+| Figure | Extracted, tt | Extracted, worst corner | Limit |
+| --- | --- | --- | --- |
+| S21, least across 2.40 to 2.48 GHz | 14.15 dB | 12.16 dB (ff_hot) | at least 11 dB |
+| Noise figure at 2.44 GHz, 290 K source | 3.04 dB | 4.00 dB (ss_hot) | at most 4.2 dB (3.3 dB stretch, typical) |
+| S11, greatest in band | -16.9 dB | -14.6 dB (ff_hot) | at most -9 dB |
+| Input 1 dB compression at 2.44 GHz | -18.6 dBm | -19.96 dBm (ff_cold) | at least -22 dBm |
+| Rollett K, least from 0.1 to 10 GHz | 13.1 | 9.7 (ss_hot) | above 1 |
+| abs(Delta), greatest from 0.1 to 10 GHz | 0.9948 | 0.9952 (ff_cold) | below 1 |
+| S21 ripple in band | 0.61 dB | | under 1 dB (stretch, typical) |
+| Supply power, idle | 10.88 mW | 11.19 mW (worst of 10 mismatch samples) | at most 12 mW, typical |
+| Transient gain, -40 dBm tone | 14.36 dB | 12.23 dB (ff_hot) | at least 11 dB |
+| Output peak to peak after power-up | 4e-9 mV | 5e-8 mV (ss_cold) | at most 1 mV |
+| Device stress under a 0 dBm burst | 1.71 V | 1.87 V (ff_cold) | at most 1.98 V |
+| Gain change 2 us after the burst | 0.0001 dB | 0.0004 dB (ff_hot) | at most 0.5 dB |
+| Stage-2 loop gain through the supply, in band | 0.010 | 0.012 (ss_hot) | below 0.1 |
+| vdd_core to gnd impedance, in band | 0.19 ohm | 0.25 ohm (ss_hot) | at most 0.3 ohm |
+| S12, greatest in band | -67.4 dB | -66.0 dB (ss_hot) | |
+| IIP3, model, two-tone spectrum | -8.86 dBm | -10.52 dBm (ff_cold) | at least -13 dBm |
+| Model gain at 2.44 GHz against the transistors | 0.048 dB | 0.061 dB (ff_hot) | at most 0.5 dB |
+| Bypass S21, least in band | -5.26 dB | -7.87 dB (ff_hot) | at least -9 dB |
+| Bypass S21, greatest in band | -4.32 dB | -3.42 dB (ff_cold) | at most -3 dB |
+| Bypass S11, greatest in band | -14.6 dB | -13.9 dB (ff_hot) | at most -9 dB |
+| Bypass input 1 dB compression | 18.3 dBm | 9.8 dBm (ff_cold) | at least 0 dBm |
+| Bypass IIP3, transistor two-tone | no intercept | 11.2 dBm at ff_hot only | at least +10 dBm (open) |
+| Device stress at +10 dBm in bypass | 1.80 V | 1.82 V (ff_cold) | at most 1.98 V |
+| Supply power in bypass | 1.3 uW | | at most 0.2 mW, typical |
+| Supply current in off mode | 1.74 uA | 2.64 uA (ff_cold) | at most 10 uA |
+| Turn-on time | 1.01 us | 1.57 us (ss_cold) | at most 3 us |
+| Mode switch time, slower of the two | 1.02 us | 1.49 us (ss_cold) | at most 2 us |
+| Device stress through every mode change, 0 dBm tone | 1.82 V | 1.93 V (ss_cold) | at most 1.98 V |
 
-The two model rows come from bench model (`model/`) in the same whole run, fitted to
-block simulations of the extracted leaves at each corner. A transistor two-tone run of
-the whole amplifier (`make two-tone`, extracted leaves) reads IIP3 as -9.92 dBm at tt
-and -10.78 dBm at ss_cold, 0.7 to 0.8 dB under the model.
+One row stays open in `signoff/pending`. The bypass two-tone reads IIP3 only where
+IM3 rises close to 3 dB per dB and the tones close to 1 dB per dB. Only ff_hot passes
+those checks (11.2 dBm). At the other four corners IM3 rises 3.5 to 8.4 dB per dB, or
+the tones 0.83 to 0.87 dB per dB, between -2 and -1 dBm a tone. The four attempts are
+recorded in `doc/attempts/`. That run ended in SIGNOFF FAIL only because three rows
+of the pending list (bypass_s21, bypass_stress, mode_switch_stress) no longer failed,
+and the list then dropped them, so with today's list it reads SIGNOFF OPEN.
+
+The gate-resistance model of M1 to M4 costs 0.37 dB of noise figure at tt and 0.38 dB
+at ss_hot, and 0.33 dB of S21 at tt (sp and noise with gate_scale = 0 against the
+whole run, extracted leaves). M1 is contacted at both ends of its fingers.
 
 The [datasheet](doc/datasheet.rst) gives every row at every corner, the model's fits,
 what each parasitic model moved, and the main curves.
 
-Extraction moved the tt centre of S21 from 2.43 to 2.36 GHz, mostly through the
-finger and clamp capacitance on d1 and the tank. L2 = 4.4 nH still gives the best
-worst corner, so the coils were not retuned (the sweep is in `doc/design_notes.rst`).
+Extraction moves the tt centre of S21 to 2.36 GHz, mostly through the finger and
+clamp capacitance on d1 and the tank. L2 = 4.4 nH still gives the best worst corner
+(the sweep is in `doc/design_notes.rst`). Lg and L1 came down to 7.6 and 9 nH at this
+release, for the stage-1 gate shunt, M1's second row of gate contacts and the bypass
+switches at the pads.
 
 Over 60 mismatch samples at tt (`make mismatch`, extracted leaves) the supply power
 has a mean of 10.89 mW, a sigma of 0.257 mW and a greatest of 11.42 mW, so mean +
@@ -97,18 +116,20 @@ low passives). The tables are in `doc/design_notes.rst`.
 
 ## Layout
 
-The four leaves are drawn by `layout/`, one klayout.db script a leaf on shared device
+The five leaves are drawn by `layout/`, one klayout.db script a leaf on shared device
 primitives, into `build/gds/` (`make gds`). Each has its own configuration in
 `signoff/` of kind analog: DRC in the KLayout deck and in Magic, LVS in netgen,
 capacitance extraction and one row on the leaf alone, at the five corners. Every
-configuration ends in SIGNOFF PASS. The coils stay off the core.
+configuration ends in SIGNOFF PASS (each leaf's whole run at this release). The coils
+stay off the core.
 
 | Leaf | Size | Area | Own row, worst of the five corners (extracted) |
 | --- | --- | --- | --- |
-| lna_stage1 | 259 x 140 um | 36,290 um2 | M1 current at a fixed gate bias, 1.15 mA (ss_cold), 1 to 8 mA |
+| lna_stage1 | 259 x 141 um | 36,549 um2 | M1 current at a fixed gate bias, 1.15 mA (ss_cold), 1 to 8 mA |
 | lna_stage2 | 219 x 154 um | 33,613 um2 | gain from in to the tap, -6.37 dB (ss_cold), at least -7.5 dB |
-| lna_bias | 185 x 45 um | 8,263 um2 | supply current with 100 uA in, 0.350 mA (ss_cold), 0.32 to 0.42 mA |
+| lna_bias | 196 x 68 um | 13,281 um2 | supply current with 100 uA in, 0.349 mA (ss_cold), 0.32 to 0.42 mA |
 | lna_decap | 724 x 249 um | 180,344 um2 | impedance in band, 1.12 ohm (ff_hot), at most 1.3 ohm |
+| lna_bypass | 57 x 47 um | 2,680 um2 | bypass gain of the leaf alone, -1.06 dB (ff_cold), -3 to -0.5 dB |
 
 M1 and M2 are one array of 130 fingers (M1 M2 M2 M1 repeated, each mid diffusion
 shared) with a shorted dummy at each end, and Rs2's 24 units are one array with a
@@ -116,6 +137,11 @@ shorted dummy unit at each end. In the bias, XMREF and XMCP form one common-cent
 4 um array (REF REF CP CP REF REF), XMCB sits between the two XMC0 units, and the
 pfet mirror is interdigitated over six rows in its own n-well. XMR1 (0.15 um) and
 XMCP (4 um) differ in length, so they can't share an array and sit side by side.
+The bias's mode circuit runs in a band along its top, with the header, the rail clamp,
+the decode and hold's devices wired through one met3 channel, and its pfets in
+separate n-wells for vdd, rail, local, cas1 and cas. In lna_bypass the three switches
+sit in isolated p-wells over one deep n-well on vdd, with their gate feeds and body
+resistors in lanes below and the decode on rail beneath them.
 Each clamp sits in an isolated p-well over deep n-well, and each leaf has one ground
 with its substrate ring. The areas and the row figures come from each leaf's whole run of
 `signoff run signoff/CELL.toml` at this release. The benches of
@@ -129,9 +155,9 @@ The pictures in `doc/layout/` are written by `make pictures` (`layout/snapshot.p
 | --- | --- |
 | ![lna_stage1](doc/layout/lna_stage1.png) | ![lna_stage2](doc/layout/lna_stage2.png) |
 
-| lna_bias |
-| --- |
-| ![lna_bias](doc/layout/lna_bias.png) |
+| lna_bias | lna_bypass |
+| --- | --- |
+| ![lna_bias](doc/layout/lna_bias.png) | ![lna_bypass](doc/layout/lna_bypass.png) |
 
 | lna_decap |
 | --- |
