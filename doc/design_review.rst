@@ -266,11 +266,11 @@ all five leaves extracted, unless the row names another run.
        contacts), with the scale parameter gate_scale, placed in the top netlist.
        M1 is now contacted at both ends, through 357 contacts, and Lg and L1 were
        retuned with the model in.
-     - Rows nf and s21 at every corner with the model in (NF at most @NF_WORST@,
-       S21 at least @S21_WORST@); the gate case of ``make parasitics``; sp and
+     - Rows nf and s21 at every corner with the model in (NF at most 4.00 dB at ss_hot,
+       S21 at least 12.16 dB at ff_hot); the gate case of ``make parasitics``; sp and
        noise at tt and ss_hot with gate_scale = 0 against the whole run (NF
-       2.67 against @NF_TT@ dB at tt and 3.62 against @NF_SS_HOT@ dB at ss_hot,
-       least S21 14.49 against @S21_TT@ dB at tt, extracted leaves).
+       2.67 against 3.04 dB at tt and 3.62 against 4.00 dB at ss_hot,
+       least S21 14.49 against 14.15 dB at tt, extracted leaves).
    * - R13
      - serious
      - Every bench fed iref from a source on vdd and read supply current from
@@ -281,9 +281,9 @@ all five leaves extracted, unless the row names another run.
        datasheet). The bias runs only for en high and bypass low, XMIREF holds
        the iref pin near gnd while off, and the mode benches step iref with the
        pins.
-     - Rows off_current (at most @OFF_WORST@) and bypass_power (@BYPASS_POWER@ at
+     - Rows off_current (at most 2.64 uA, ff_cold) and bypass_power (1.3 uW at
        tt); the modes bench's case with the reference left on, which prints the
-       held pin (@IREF_HELD@ over the five corners).
+       held pin (16 to 169 mV, read while the bias is still shutting down over the five corners).
    * - R14
      - serious
      - With the vcas divider off, vcas1 and vcas2 fall to 0 V while the drains
@@ -296,8 +296,8 @@ all five leaves extracted, unless the row names another run.
        notes). M1 to M4, the clamps, the gate shunt and every device of the bias
        and bypass leaves are judged in bypass, through the mode changes and in
        off mode.
-     - Rows bypass_stress (at most @BYPASS_STRESS@) and mode_switch_stress (at
-       most @MODE_STRESS@) at every corner.
+     - Rows bypass_stress (at most 1.82 V, ff_cold) and mode_switch_stress (at
+       most 1.93 V, ss_cold) at every corner.
    * - R15
      - serious
      - A series nfet with its channel at vdd / 2 and its body at gnd has 0.81 V
@@ -309,13 +309,14 @@ all five leaves extracted, unless the row names another run.
        is 100 um, about 11 ohm at ss_cold, where the 20 mA peak of +10 dBm drops
        0.22 V. Their off capacitance is part of the high-gain retune and the
        noise runs.
-     - Rows bypass_s21 (@BYPASS_S21@ over the five corners) and bypass_icp1
-       (least @BYPASS_ICP1@) at every corner, ss_cold included; row nf at every
+     - Rows bypass_s21 (-7.87 to -3.42 dB over the five corners) and bypass_icp1
+       (least 9.8 dBm at ff_cold and 12.2 dBm at ss_cold) at every corner, ss_cold included; row nf at every
        corner with the switches present.
    * - R16
      - moderate
      - A thin-oxide MOS decap across the supply sits at 1.98 V at ff_cold and
        reaches about 2.02 V in the bond's ring during the 20 ns power-up.
      - Thick-oxide nfet_g5v0d10v5 capacitance under the MIM.
-     - Not built at this release. The supply decap is drawn with the whole core
-       as one cell, and this row is covered there.
+     - Not built at this release. Today's supply decap (lna_decap) is MIM only,
+       and the MOS decap under it comes with the whole core as one cell, which
+       covers this row.
