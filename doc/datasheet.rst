@@ -1004,9 +1004,9 @@ The S21 ripple, a stretch row of the typical corner, reads 1.13 dB at ss_hot_hig
 Layout
 ------
 
-The four leaves are drawn by ``layout/`` (``make gds``). Each passes DRC in the KLayout
+The five leaves are drawn by ``layout/`` (``make gds``). Each passes DRC in the KLayout
 deck and in Magic, and LVS in netgen, in its own whole run of ``signoff run
-signoff/CELL.toml`` at the second release. The coils stay off the core.
+signoff/CELL.toml`` at the fourth release. The coils stay off the core.
 
 .. list-table::
    :header-rows: 1
@@ -1015,17 +1015,20 @@ signoff/CELL.toml`` at the second release. The coils stay off the core.
      - Size
      - Area
    * - lna_stage1
-     - 259 x 140 um
-     - 36,290 um2
+     - 259 x 141 um
+     - 36,549 um2
    * - lna_stage2
      - 219 x 154 um
      - 33,613 um2
    * - lna_bias
-     - 185 x 45 um
-     - 8,263 um2
+     - 196 x 68 um
+     - 13,281 um2
    * - lna_decap
      - 724 x 249 um
      - 180,344 um2
+   * - lna_bypass
+     - 57 x 47 um
+     - 2,680 um2
 
 The pictures are written by ``make pictures``.
 
@@ -1041,7 +1044,13 @@ The pictures are written by ``make pictures``.
 
 .. figure:: layout/lna_bias.png
 
-   lna_bias: the reference pair and replicas beside the pfet mirror.
+   lna_bias: the reference pair and replicas beside the pfet mirror, and the mode
+   circuit in a band along the top.
+
+.. figure:: layout/lna_bypass.png
+
+   lna_bypass: the three switches in isolated p-wells, the gate feeds and body
+   resistors in lanes below them, and the decode at the bottom.
 
 .. figure:: layout/lna_decap.png
 
