@@ -943,7 +943,7 @@ Mismatch
 --------
 
 Supply power over 60 mismatch samples at tt (``make mismatch``, extracted layout,
-run at the second release) spreads as follows. The ten locked samples of row
+run at the fourth release) spreads as follows. The ten locked samples of row
 power_mismatch are a shorter run of the same kind.
 
 .. list-table::
@@ -952,24 +952,25 @@ power_mismatch are a shorter run of the same kind.
    * - Supply power, 60 samples at tt
      - Figure
    * - Mean
-     - 10.89 mW
+     - 10.88 mW
    * - Sigma (n - 1)
-     - 0.257 mW
+     - 0.2125 mW
    * - Mean + 3 sigma
-     - 11.66 mW
+     - 11.52 mW
    * - Greatest
-     - 11.42 mW (sample 33)
+     - 11.39 mW (sample 57)
 
 Crossings of the ranges
 -----------------------
 
 The five corners leave out some crossings of the specification's ranges. ``make
-crossings`` runs sp, noise, p1db and blocker at eight more corners: each process
-extreme at the supply and passives that the five leave out (ss_cold_low,
-ff_hot_high, ff_cold_low, ss_hot_high) and typical process at both supply ends and
-both temperatures (tt_low_cold, tt_low_hot, tt_high_cold, tt_high_hot). On the
-extracted layout (run at the second release) every binding row held, and the worst
-figure of each row over the eight was as follows.
+crossings`` runs sp, noise, p1db, blocker, bypass_sp, bypass, modes and mode_stress at
+eight more corners: each process extreme at the supply and passives that the five
+leave out (ss_cold_low, ff_hot_high, ff_cold_low, ss_hot_high) and typical process at
+both supply ends and both temperatures (tt_low_cold, tt_low_hot, tt_high_cold,
+tt_high_hot). On the extracted layout (run at the fourth release) every binding row
+held but one, mode_switch_stress at tt_high_cold, and the worst figure of each row
+over the eight was as follows.
 
 .. list-table::
    :header-rows: 1
@@ -978,28 +979,62 @@ figure of each row over the eight was as follows.
      - Worst at the crossings
      - Where
    * - S21, least in band
-     - 12.31 dB
+     - 11.49 dB
      - ff_hot_high (ff, 1.62 V, 85 C, high passives)
    * - Noise figure at 2.44 GHz
-     - 3.27 dB
+     - 3.81 dB
      - tt_low_hot (tt, 1.62 V, 85 C)
    * - S11, greatest in band
-     - -19.2 dB
-     - ff_hot_high
-   * - ICP1
-     - -20.63 dBm
+     - -15.96 dB
      - ff_cold_low (ff, 1.98 V, -20 C, low passives)
-   * - Least K
-     - 108
+   * - ICP1
+     - -20.24 dBm
      - ff_cold_low
+   * - Least K
+     - 9.79
+     - ss_hot_high (ss, 1.98 V, 85 C, high passives)
    * - Device stress under the burst
-     - 1.911 V
+     - 1.898 V
      - ff_cold_low
    * - Gain change after the burst
-     - 0.0024 dB
+     - 0.0003 dB
+     - ff_cold_low
+   * - Bypass S21, least and greatest in band
+     - -6.63 and -4.01 dB
+     - ff_cold_low and tt_high_cold (tt, 1.98 V, -20 C)
+   * - Bypass S11, greatest in band
+     - -10.22 dB
+     - ff_cold_low
+   * - Bypass ICP1
+     - 9.91 dBm
+     - ss_hot_high
+   * - Device stress at +10 dBm in bypass
+     - 1.951 V
+     - tt_high_cold
+   * - Off current
+     - 3.03 uA
+     - tt_high_hot (tt, 1.98 V, 85 C)
+   * - Turn-on and mode switch times
+     - 1.27 and 1.26 us
      - ff_hot_high
+   * - Device stress through the mode changes
+     - 1.998 V, over the 1.98 V limit
+     - tt_high_cold
 
-The S21 ripple, a stretch row of the typical corner, reads 1.13 dB at ss_hot_high.
+At tt_high_cold the control rail is not held down. Its three lvt diodes carry only a
+fraction of a microamp through the 110 kohm feed at -20 C and sit near the supply,
+so hold, the stage-1 shunt's gate, reaches 1.975 V and the shunt's gate-drain voltage
+1.998 V while a 0 dBm tone swings M1's gate in the off and bypass segments. XMPI2 in
+the bypass decode reaches 1.985 V from drain to source there too. The five signed-off
+corners miss this case because ff_cold, the only one at 1.98 V, has the lower
+thresholds that hold rail at 1.75 V. It is listed in ``signoff/pending`` and not mended
+at this release. Wider clamp diodes or a lower feed resistance
+would hold rail lower when cold, at the cost of the switch gates' drive at ff_hot,
+which sets the bypass S21 floor.
+
+The S21 ripple, a stretch row of the typical corner, reads 1.14 dB at ss_hot_high, and
+the noise figure 3.81 dB at tt_low_hot against the 3.3 dB stretch of the typical
+corner. The bypass IIP3 reads no intercept at the crossings either.
 
 Layout
 ------

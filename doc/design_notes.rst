@@ -797,3 +797,28 @@ gates were still charging the cascode decaps through subthreshold current. Over 
 window the supply current fell from 12.1 to 7.3 uA in 50 ns steps, so the window held
 the end of power-up and not the off mode. The bench now stays off until 1.0 us and
 reads the mean from 0.7 us, and every later edge moves by 0.4 us.
+
+Control rail too high at tt, 1.98 V and -20 C
+---------------------------------------------
+
+``make crossings`` on the fourth release's extracted leaves read mode_switch_stress
+as 1.998 V at tt_high_cold, over the 1.98 V limit, while every signed-off corner
+meets it (1.93 V at ss_cold). The rail clamp's three lvt diodes carry only what the
+110 kohm feed leaves them, and at tt and -20 C they stay near the supply, so hold
+reached 1.975 V and the stage-1 shunt saw 1.998 V from gate to drain under the 0 dBm
+tone. ff_cold, the only signed-off corner at 1.98 V, has thresholds low enough to hold
+rail at 1.75 V. Not mended at this release: a lower rail when cold, from wider diodes
+or a lower feed resistance, also lowers the series switches' gate drive at ff_hot,
+where bypass S21 sits 1.1 dB over its floor, so it needs the bypass rows rerun at
+every corner. The case is listed in ``signoff/pending``.
+
+Crossings and power spread at the fourth release
+------------------------------------------------
+
+Over the eight crossings (``make crossings``, extracted leaves, now with the mode
+benches) the least S21 is 11.49 dB at ff_hot_high, the noise figure at most 3.81 dB
+at tt_low_hot, ICP1 at least -20.24 dBm at ff_cold_low and the burst stress at most
+1.898 V at ff_cold_low. In bypass S21 stays between -6.63 and -4.01 dB and the stress
+at +10 dBm reaches 1.951 V at tt_high_cold. The datasheet gives the whole table.
+``make mismatch`` over 60 samples at tt gives a mean supply power of 10.88 mW, a sigma
+of 0.2125 mW, mean + 3 sigma of 11.52 mW and a greatest of 11.39 mW (sample 57).

@@ -106,13 +106,15 @@ clamp capacitance on d1 and the tank. L2 = 4.4 nH still gives the best worst cor
 release, for the stage-1 gate shunt, M1's second row of gate contacts and the bypass
 switches at the pads.
 
-Over 60 mismatch samples at tt (`make mismatch`, extracted leaves) the supply power
-has a mean of 10.89 mW, a sigma of 0.257 mW and a greatest of 11.42 mW, so mean +
-3 sigma is 11.66 mW (11.58 mW on the schematic of the previous release). The binding rows also hold at eight
-crossings of the specification's ranges that the signed-off corners leave out (`make
-crossings`, extracted leaves), with the least margins on S21 (12.3 dB at ff, 85 C,
-1.62 V with high passives) and on the device stress (1.91 V at ff, -20 C, 1.98 V with
-low passives). The tables are in `doc/design_notes.rst`.
+Over 60 mismatch samples at tt (`make mismatch`, extracted leaves, this release) the
+supply power has a mean of 10.88 mW, a sigma of 0.2125 mW and a greatest of 11.39 mW,
+so mean + 3 sigma is 11.52 mW. At the eight crossings of the specification's ranges
+that the signed-off corners leave out (`make crossings`, extracted leaves, with the
+mode benches) every binding row holds but one: mode_switch_stress reads 1.998 V at tt,
+1.98 V and -20 C, where the control rail's clamp sits near the supply. That case is
+listed in `signoff/pending` and explained in the datasheet. The least margins
+elsewhere are on S21 (11.49 dB at ff, 85 C, 1.62 V with high passives) and on the
+stress at +10 dBm in bypass (1.951 V at tt, -20 C, 1.98 V).
 
 ## Layout
 
