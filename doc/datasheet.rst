@@ -1180,8 +1180,8 @@ takes about 40 s a corner.
 
 A transistor two-tone run of the whole amplifier (``make two-tone``, extracted leaves,
 2.439 and 2.441 GHz at -35 and -34 dBm a tone) checks the model's IIP3 at tt and
-ss_cold. IM3 rises 3.04 and 3.06 dB per dB there. The model reads 0.7 to 0.8 dB
-higher than the transistors, within the 2 dB that we allow between them. A cubic
+ss_cold (run at the fourth release). IM3 rises 3.07 and 3.06 dB per dB there. The
+model reads 0.6 to 0.8 dB higher than the transistors, within the 2 dB that we allow between them. A cubic
 fitted up to the 1 dB point of a clipping stage bends less at small signals than
 the stage does, so it gives a little less IM3.
 
@@ -1193,13 +1193,13 @@ the stage does, so it gives a little less IM3.
      - Transistors (make two-tone)
      - Difference
    * - tt
-     - -9.13 dBm
-     - -9.92 dBm
-     - 0.79 dB
+     - -8.86 dBm
+     - -9.47 dBm
+     - 0.61 dB
    * - ss_cold
-     - -10.09 dBm
-     - -10.78 dBm
-     - 0.69 dB
+     - -9.70 dBm
+     - -10.45 dBm
+     - 0.75 dB
 
 The plot sets the model's spectrum at -40 dBm a tone beside the transistor run's at
 -35 dBm a tone, both at tt.
@@ -1207,7 +1207,8 @@ The plot sets the model's spectrum at -40 dBm a tone beside the transistor run's
 .. figure:: plots/two_tone.png
 
    Two-tone output spectra at tt. Model: bench model of the whole run of
-   signoff/lna.toml. Transistors: make two-tone. Both on the extracted layout.
+   signoff/lna.toml at the fourth release. Transistors: make two-tone at the fourth
+   release. Both on the extracted layout.
 
 What each parasitic moved
 -------------------------

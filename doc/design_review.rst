@@ -200,10 +200,11 @@ by reading the plan and the specification.
        sweep, driven through stage 1's output impedance, covers every d1
        amplitude of stage 1's sweep. A transistor two-tone run checks the model.
      - Rows iip3 and model_gain of bench model at every corner (IIP3 at least
-       -10.85 dBm, gain error at most 0.061 dB, extracted leaves);
-       ``tests/test_model.py`` (fits that stop at the 1 dB point, refused
-       sweeps and slopes); ``make two-tone``, which reads -9.92 dBm at tt and
-       -10.78 dBm at ss_cold against the model's -9.13 and -10.09 dBm; the
+       -10.52 dBm, gain error at most 0.061 dB, extracted leaves, whole run at
+       the fourth release); ``tests/test_model.py`` (fits that stop at the 1 dB
+       point, refused sweeps and slopes); ``make two-tone`` at the fourth
+       release, which reads -9.47 dBm at tt and -10.45 dBm at ss_cold against
+       the model's -8.86 and -9.70 dBm; the
        planted fault fault_model (Rs2 units drawn at twice the width), which
        fails iip3 at ff_cold.
    * - C1
