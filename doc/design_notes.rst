@@ -822,3 +822,16 @@ at tt_low_hot, ICP1 at least -20.24 dBm at ff_cold_low and the burst stress at m
 at +10 dBm reaches 1.951 V at tt_high_cold. The datasheet gives the whole table.
 ``make mismatch`` over 60 samples at tt gives a mean supply power of 10.88 mW, a sigma
 of 0.2125 mW, mean + 3 sigma of 11.52 mW and a greatest of 11.39 mW (sample 57).
+
+CI past 15 minutes with the mode benches
+----------------------------------------
+
+With the mode benches in, a whole run of ``signoff/lna.toml`` takes about 160
+core-minutes: mode_stress about 10 minutes a corner, tran with its ten mismatch
+samples about 2 minutes a run, modes about 5, bypass about 3.5 and blocker about 2.5,
+and then 6.5 minutes of planted faults after the rows. On 8 cores the whole run took
+30 min 42 s with the mode benches last. With the mode rows first among the project's
+rows, so that their benches start early, and the leaves' runs beside it, ``.ci/run``
+took 29 min 37 s on a clean clone, of which the rows took 21 min and the faults
+6.6 min. That is twice the 15 minutes aimed for. No bench was shortened to reach it,
+because every bench judges a row at every corner.
