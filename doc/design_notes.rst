@@ -9,8 +9,8 @@ the corner given, on the schematic. The entries from "Devices overstressed by a
 netlists, and those from "Two-tone spurs from a 10 ps time step" on to the model,
 the parasitic sweep and the datasheet, also on the extracted netlists unless named.
 The entries from "Stage-1 shunt noise through the hold pulldown" on belong to the
-modes. Their figures come from the mode benches on the schematic of the bias and
-bypass leaves, with the stages and the decap extracted, unless named.
+modes. Their figures come from the benches on the schematic of the bias and bypass
+leaves, with the stages and the decap extracted, unless the entry names another run.
 
 Noise figure read 0.4 dB low
 ----------------------------
