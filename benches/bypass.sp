@@ -6,56 +6,54 @@ Vdd vdd 0 {vdd}
 Iref vdd iref 0
 Xlna rf_in rf_out vdd 0 0 iref en bypass lna
 
-* Mode pins, each from a CMOS driver's 1 kohm. The stepped sweep starts in off mode and enters bypass at 1 ns with 0.2 ns edges, and the
-* two-tone runs start in bypass, because the gates' settling would leak into the spectrum.
-.param start_high=0
-Ven en_drive 0 dc {vdd} pwl(0 {start_high * vdd} 1n {start_high * vdd} 1.2n {vdd})
+* Mode pins in bypass, each from a CMOS driver's 1 kohm
+Ven en_drive 0 {vdd}
 Ren en_drive en 1k
-Vbypass bypass_drive 0 dc {vdd} pwl(0 {start_high * vdd} 1n {start_high * vdd} 1.2n {vdd})
+Vbypass bypass_drive 0 {vdd}
 Rbypass bypass_drive bypass 1k
 
-* Stepped tone at 2.44 GHz, -10 dBm available for 150 ns, then 1 dB every 10 ns up to
-* +24 dBm. The switch gates settle through their dividers after the mode change, so the
-* first step is long. The +10 dBm step is held 60 ns for the stress. The steps above it
-* are there because the gain holds to about +20 dBm.
+* Stepped tone at 2.44 GHz, -10 dBm available for 20 ns, then 1 dB every 10 ns up to
+* +24 dBm. The deck starts in bypass, so the first step only has to outlast the tone's
+* onset, about 5 ns. The +10 dBm step is held 60 ns for the stress. At the hot corners
+* the gain falls 1 dB only near +18 to +20 dBm, hence the top of the sweep.
 .func emf(dbm) {sqrt(0.4 * pow(10, dbm / 10))}
 Venv env 0 pwl(
 + 0 {emf(-10)}
-+ 150n {emf(-10)} 150.1n {emf(-9)}
-+ 160n {emf(-9)} 160.1n {emf(-8)}
-+ 170n {emf(-8)} 170.1n {emf(-7)}
-+ 180n {emf(-7)} 180.1n {emf(-6)}
-+ 190n {emf(-6)} 190.1n {emf(-5)}
-+ 200n {emf(-5)} 200.1n {emf(-4)}
-+ 210n {emf(-4)} 210.1n {emf(-3)}
-+ 220n {emf(-3)} 220.1n {emf(-2)}
-+ 230n {emf(-2)} 230.1n {emf(-1)}
-+ 240n {emf(-1)} 240.1n {emf(0)}
-+ 250n {emf(0)} 250.1n {emf(1)}
-+ 260n {emf(1)} 260.1n {emf(2)}
-+ 270n {emf(2)} 270.1n {emf(3)}
-+ 280n {emf(3)} 280.1n {emf(4)}
-+ 290n {emf(4)} 290.1n {emf(5)}
-+ 300n {emf(5)} 300.1n {emf(6)}
-+ 310n {emf(6)} 310.1n {emf(7)}
-+ 320n {emf(7)} 320.1n {emf(8)}
-+ 330n {emf(8)} 330.1n {emf(9)}
-+ 340n {emf(9)} 340.1n {emf(10)}
-+ 400n {emf(10)} 400.1n {emf(11)}
-+ 410n {emf(11)} 410.1n {emf(12)}
-+ 420n {emf(12)} 420.1n {emf(13)}
-+ 430n {emf(13)} 430.1n {emf(14)}
-+ 440n {emf(14)} 440.1n {emf(15)}
-+ 450n {emf(15)} 450.1n {emf(16)}
-+ 460n {emf(16)} 460.1n {emf(17)}
-+ 470n {emf(17)} 470.1n {emf(18)}
-+ 480n {emf(18)} 480.1n {emf(19)}
-+ 490n {emf(19)} 490.1n {emf(20)}
-+ 500n {emf(20)} 500.1n {emf(21)}
-+ 510n {emf(21)} 510.1n {emf(22)}
-+ 520n {emf(22)} 520.1n {emf(23)}
-+ 530n {emf(23)} 530.1n {emf(24)}
-+ 540n {emf(24)}
++ 20n {emf(-10)} 20.1n {emf(-9)}
++ 30n {emf(-9)} 30.1n {emf(-8)}
++ 40n {emf(-8)} 40.1n {emf(-7)}
++ 50n {emf(-7)} 50.1n {emf(-6)}
++ 60n {emf(-6)} 60.1n {emf(-5)}
++ 70n {emf(-5)} 70.1n {emf(-4)}
++ 80n {emf(-4)} 80.1n {emf(-3)}
++ 90n {emf(-3)} 90.1n {emf(-2)}
++ 100n {emf(-2)} 100.1n {emf(-1)}
++ 110n {emf(-1)} 110.1n {emf(0)}
++ 120n {emf(0)} 120.1n {emf(1)}
++ 130n {emf(1)} 130.1n {emf(2)}
++ 140n {emf(2)} 140.1n {emf(3)}
++ 150n {emf(3)} 150.1n {emf(4)}
++ 160n {emf(4)} 160.1n {emf(5)}
++ 170n {emf(5)} 170.1n {emf(6)}
++ 180n {emf(6)} 180.1n {emf(7)}
++ 190n {emf(7)} 190.1n {emf(8)}
++ 200n {emf(8)} 200.1n {emf(9)}
++ 210n {emf(9)} 210.1n {emf(10)}
++ 270n {emf(10)} 270.1n {emf(11)}
++ 280n {emf(11)} 280.1n {emf(12)}
++ 290n {emf(12)} 290.1n {emf(13)}
++ 300n {emf(13)} 300.1n {emf(14)}
++ 310n {emf(14)} 310.1n {emf(15)}
++ 320n {emf(15)} 320.1n {emf(16)}
++ 330n {emf(16)} 330.1n {emf(17)}
++ 340n {emf(17)} 340.1n {emf(18)}
++ 350n {emf(18)} 350.1n {emf(19)}
++ 360n {emf(19)} 360.1n {emf(20)}
++ 370n {emf(20)} 370.1n {emf(21)}
++ 380n {emf(21)} 380.1n {emf(22)}
++ 390n {emf(22)} 390.1n {emf(23)}
++ 400n {emf(23)} 400.1n {emf(24)}
++ 410n {emf(24)}
 + )
 
 * Two equal tones 40 MHz apart, pair_dbm each, so that a 50 ns record holds whole
@@ -76,7 +74,13 @@ V2 rf_out 0 dc 0 ac 1 portnum 2 z0 50
 .control
 set wr_singlescale
 set wr_vecnames
-tran 2p 540n 0 16p
+* Small-signal S21 at the tone, which the first step must match
+sp lin 3 2.43e9 2.45e9
+wrdata bypass_tone_sp.txt S_2_1
+
+* The step is held to 8 ps. At 16 ps the trapezoidal rule moves the tone's effective
+* frequency up by about 0.5 %, which read the gain 0.1 dB over S21 at tt.
+tran 2p 410n 0 8p
 let out = v(rf_out)
 
 * Terminals of M1 to M4, the blocker clamps, the stage-1 gate shunt and the bypass
@@ -126,7 +130,6 @@ wrdata bypass_sweep.txt env emf out m1_d m1_g m1_s m1_b m2_d m2_g m2_s m3_d m3_g
 * tolerance is set after it.
 alterparam stepped = 0
 alterparam pair = 1
-alterparam start_high = 1
 reset
 option reltol=1e-5
 tran 2p 80n 0 2p
@@ -145,8 +148,8 @@ let source = v(emf)
 wrdata bypass_two_tone_high.txt out source
 
 let tone_freq = 2.44e9
-let stress_start = 340.1e-9
-let stress_stop = 400e-9
+let stress_start = 210.1e-9
+let stress_stop = 270e-9
 let pair_low = 2.42e9
 let pair_high = 2.46e9
 let record = 50e-9

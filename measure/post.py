@@ -360,6 +360,8 @@ def two_tone_figures(folder):
 # The bypass stress is judged on the held step of this level
 BYPASS_STRESS_DBM = 10.0
 BYPASS_STRESS_SLACK_DB = 0.2
+# ICP1 is read against the first step, which must give the small-signal S21 at the tone
+BYPASS_REFERENCE_SLACK_DB = 0.1
 
 
 def bypass_sp_figures(folder, low=2.40e9, high=2.48e9):
@@ -379,6 +381,15 @@ def bypass_figures(folder):
     power, gain, wave, _ = compression_sweep(folder, frequency, "bypass_sweep.txt")
     small = float(gain[int(np.argmin(power))])
     figures["gain_small_db"] = small
+
+    # A path still settling on the first step moves every later step's compression
+    tone = read_table(folder / "bypass_tone_sp.txt", ("frequency", "s_2_1"))
+    s21 = float(rf.db20(rf.sample_at(tone["frequency"], tone["s_2_1"], frequency)))
+    figures["s21_tone_db"] = s21
+    if abs(small - s21) > BYPASS_REFERENCE_SLACK_DB:
+        raise MeasurementError(f"the first step reads {small:.2f} dB against S21 {s21:.2f} dB at the tone, "
+                               f"more than {BYPASS_REFERENCE_SLACK_DB:g} dB apart, so ICP1 has no settled reference")
+
     # The clamp can hold the gain up to the top of the sweep. ICP1 then lies above it, and
     # the top step is printed as a lower bound, flagged and noted.
     if np.all(gain > small - 1.0):

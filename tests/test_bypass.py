@@ -32,11 +32,20 @@ def write_band(folder, rising=True):
     write_table(folder / "bypass_sp_wide.txt", names, np.column_stack(columns))
 
 
-def write_sweep(folder, peaks=None, drop=(), held_dbm=10.0):
+def write_tone_sp(folder, s21_db=-7.0, frequencies=(2.43e9, TONE, 2.45e9)):
+    """S21 of s21_db at the tone, 0.5 dB lower and higher at the points either side."""
+    frequency = np.array(frequencies)
+    s21 = 10 ** ((s21_db + (frequency - TONE) / 20e6) / 20) * np.exp(0.4j)
+    write_table(folder / "bypass_tone_sp.txt", ["frequency", "S_2_1", "S_2_1"],
+                np.column_stack([frequency, s21.real, s21.imag]))
+
+
+def write_sweep(folder, peaks=None, drop=(), held_dbm=10.0, first_db=0.0):
     """Steps of 1 dB from -10 to +14 dBm with the gain falling 0.5 dB per dB above +10 dBm,
     so that ICP1 is +12 dBm. The +10 dBm step is held 60 ns from 270 ns.
 
-    peaks maps a device to the peak of a sine added to its drain on the held step.
+    peaks maps a device to the peak of a sine added to its drain on the held step, and
+    first_db moves the gain of the first step alone.
     """
     powers = list(np.arange(-10.0, 15.0))
     devices = post.BYPASS_DEVICES
@@ -56,7 +65,8 @@ def write_sweep(folder, peaks=None, drop=(), held_dbm=10.0):
         level = held_dbm if power == 10 else power
         carrier = np.sin(2 * np.pi * TONE * local)
         emf = rf.emf_from_dbm(level) * carrier
-        out = emf / 2 * 10 ** ((-7.0 - 0.5 * max(0.0, level - 10)) / 20)
+        offset = first_db if power == -10 else 0.0
+        out = emf / 2 * 10 ** ((-7.0 + offset - 0.5 * max(0.0, level - 10)) / 20)
         time.extend(local)
         columns["env"].extend(np.full(local.size, rf.emf_from_dbm(level)))
         columns["emf"].extend(emf)
@@ -84,9 +94,10 @@ def write_pair(path, dbm, coefficients=(0.0, A1, 0.0, A3)):
 
 
 def synthetic_bypass(folder, rising=True, peaks=None, drop=(), held_dbm=10.0, levels=(-10.0, -9.0),
-                     windows=None, coefficients=(0.0, A1, 0.0, A3)):
+                     windows=None, coefficients=(0.0, A1, 0.0, A3), first_db=0.0, s21_db=-7.0):
     write_band(folder, rising)
-    start, stop = write_sweep(folder, peaks, drop, held_dbm)
+    write_tone_sp(folder, s21_db)
+    start, stop = write_sweep(folder, peaks, drop, held_dbm, first_db)
     write_pair(folder / "bypass_two_tone_low.txt", levels[0], coefficients)
     write_pair(folder / "bypass_two_tone_high.txt", levels[1], coefficients)
     values = {"tone_freq": TONE, "stress_start": start, "stress_stop": stop,
@@ -108,6 +119,7 @@ def test_bypass_compression_and_intercept(tmp_path):
     synthetic_bypass(tmp_path)
     figures = post.bypass_figures(tmp_path)
     assert figures["gain_small_db"] == pytest.approx(-7.0, abs=0.01)
+    assert figures["s21_tone_db"] == pytest.approx(-7.0, abs=1e-6)
     assert figures["icp1_dbm"] == pytest.approx(12.0, abs=0.05)
     assert figures["iip3_dbm"] == pytest.approx(cubic_iip3_dbm(), abs=0.1)
     assert figures["iip3_single_dbm"] == pytest.approx(cubic_iip3_dbm(), abs=0.1)
@@ -159,7 +171,31 @@ def test_bypass_refuses_a_broken_run(tmp_path, change):
         post.bypass_figures(tmp_path)
 
 
-@pytest.mark.parametrize("name", ["bypass_sweep.txt", "bypass_two_tone_high.txt", "bypass_windows.txt"])
+# The first step read 0.5 dB low when the switch gates were still charging
+@pytest.mark.parametrize("change", [{"first_db": -0.5}, {"first_db": 0.2}, {"s21_db": -6.5}, {"s21_db": -7.2}])
+def test_bypass_refuses_an_unsettled_reference(tmp_path, change):
+    synthetic_bypass(tmp_path, **change)
+    with pytest.raises(MeasurementError, match="no settled reference"):
+        post.bypass_figures(tmp_path)
+
+
+@pytest.mark.parametrize("change", [{"first_db": -0.05}, {"first_db": 0.05}, {"s21_db": -6.95}, {"s21_db": -7.05}])
+def test_bypass_takes_a_reference_close_to_s21(tmp_path, change):
+    synthetic_bypass(tmp_path, **change)
+    figures = post.bypass_figures(tmp_path)
+    assert figures["s21_tone_db"] == pytest.approx(change.get("s21_db", -7.0), abs=1e-6)
+    assert figures["gain_small_db"] == pytest.approx(-7.0 + change.get("first_db", 0.0), abs=0.01)
+
+
+def test_bypass_refuses_s21_without_a_point_at_the_tone(tmp_path):
+    synthetic_bypass(tmp_path)
+    write_tone_sp(tmp_path, frequencies=(2.42e9, 2.43e9, 2.45e9))
+    with pytest.raises(MeasurementError, match="no point at 2.44e"):
+        post.bypass_figures(tmp_path)
+
+
+@pytest.mark.parametrize("name", ["bypass_sweep.txt", "bypass_two_tone_high.txt", "bypass_windows.txt",
+                                  "bypass_tone_sp.txt"])
 def test_bypass_refuses_a_missing_file(tmp_path, name):
     synthetic_bypass(tmp_path)
     (tmp_path / name).unlink()
@@ -175,7 +211,8 @@ def test_bypass_sp_refuses_a_missing_file(tmp_path, name):
         post.bypass_sp_figures(tmp_path)
 
 
-@pytest.mark.parametrize("name, line", [("bypass_sweep.txt", 900), ("bypass_two_tone_low.txt", 30000)])
+@pytest.mark.parametrize("name, line", [("bypass_sweep.txt", 900), ("bypass_two_tone_low.txt", 30000),
+                                        ("bypass_tone_sp.txt", 2)])
 def test_bypass_refuses_a_garbled_file(tmp_path, name, line):
     synthetic_bypass(tmp_path)
     garble(tmp_path / name, line)
