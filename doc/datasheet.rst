@@ -166,14 +166,12 @@ PLOTS_RUN=FOLDER PLOTS_RUN_NAME=NAME`` writes them into this page, with the mode
 table, the mode and bypass tables and the parasitic table). A figure that a run does
 not give stops the generator, unless the run's report holds its row as pending, and
 then the cell reads "pending". The figures here come from the whole run of ``signoff
-run signoff/lna.toml`` at the fourth release. That run ended in SIGNOFF FAIL only
-because three rows of the pending list (bypass_s21, bypass_stress and
-mode_switch_stress) no longer failed, and the list then dropped them. The one row
+run signoff/lna.toml`` at the fourth release, which ended in SIGNOFF OPEN. The one row
 left open is bypass_iip3, which reads an intercept at ff_hot only (see Bypass).
 
 .. table rows begins
 
-.. list-table:: Rows of the specification and the project, whole run of signoff/lna.toml at the fourth release (SIGNOFF FAIL)
+.. list-table:: Rows of the specification and the project, whole run of signoff/lna.toml at the fourth release (SIGNOFF OPEN)
    :header-rows: 1
    :widths: 8 24 11 5 8 8 8 10 10 8
 
@@ -431,9 +429,9 @@ left open is bypass_iip3, which reads an intercept at ff_hot only (see Bypass).
      - Input 1 dB compression point in bypass at 2.44 GHz
      - at least 0 dBm
      - dBm
-     - 9.797
-     - 18.33
-     - 22.65
+     - 6.88
+     - 9.231
+     - 19.6
      - 5 corners
      - extracted layout
      - met
@@ -451,9 +449,9 @@ left open is bypass_iip3, which reads an intercept at ff_hot only (see Bypass).
      - Greatest gate-source, gate-drain or drain-source voltage of M1 to M4, the clamps, the stage-1 gate shunt and the bypass switches (and gate-bulk of those that are off) on a +10 dBm step in bypass
      - at most 1.98 V
      - V
-     - 1.572
-     - 1.8
-     - 1.819
+     - 1.586
+     - 1.833
+     - 1.839
      - 5 corners
      - extracted layout
      - met
@@ -720,12 +718,19 @@ The bypass bench holds en and bypass high with the reference stopped. It sweeps 
 S-parameters from 0.1 to 10 GHz at 100 points a decade and across the band at 41
 points, steps a 2.44 GHz tone up to +24 dBm, and runs a two-tone test.
 
-The stepped sweep starts in off and enters bypass at 1 ns. It holds -10 dBm available
-for 150 ns while the switch gates settle through their feeds, then rises 1 dB every
-10 ns to +24 dBm, with the +10 dBm step held for 60 ns. Row bypass_icp1 reads the 1 dB
-point against the gain of the first step. Where the gain stays within 1 dB up to the
-top of the sweep, the bench prints the top step as a lower bound and the table gives
-it as "above".
+The stepped sweep starts in bypass from the operating point, with the switch gates
+already charged. It holds -10 dBm available for 20 ns, then rises 1 dB every 10 ns
+to +24 dBm, with the +10 dBm step held for 60 ns. Row bypass_icp1 reads the 1 dB
+point against the gain of the first step. The same deck computes the small-signal S21
+at 2.44 GHz first, and the bench fails unless the first step's gain lies within 0.1 dB
+of it (within 0.06 dB at every corner). Where the gain stays within 1 dB up to the top
+of the sweep, the bench prints the top step as a lower bound and the table gives it as
+"above".
+
+In the whole run, at tt and the cold corners the gain is 1 dB down between 6.9 dBm
+(ff_cold) and 9.2 dBm (tt). At tt it then holds about 1.1 dB down up to 15 dBm before
+it falls further. At the hot corners the gain dips only 0.1 to 0.5 dB between 3 and
+12 dBm, and the 1 dB point lies near 18 to 20 dBm.
 
 The two-tone test runs two equal tones at 2.42 and 2.46 GHz, 40 MHz apart so that a
 50 ns record holds whole cycles of both tones and of IM3 at 2.38 and 2.50 GHz, at -2
@@ -738,7 +743,7 @@ Row bypass_stress takes the greatest gate-source, gate-drain and drain-source vo
 over the held +10 dBm step of M1 to M4, the clamps, the stage-1 gate shunt and the
 three bypass switches. The gate-bulk voltage counts as well for those that are off in
 bypass (M1, M3, the clamps and XMS3). XMS1's gate-drain voltage sets the stress at
-every corner, at most 1.82 V at ff_cold.
+every corner, at most 1.84 V at ff_cold.
 
 .. table bypass begins
 
@@ -759,51 +764,51 @@ every corner, at most 1.82 V at ff_cold.
      - -5.26
      - -4.324
      - -14.59
-     - 18.33
+     - 9.231
      - pending
      - 4.15
      - 0.87
-     - 1.8
+     - 1.833
      - lna_bypass XMS1 gate-drain
    * - ss_hot
      - -6.712
      - -5.436
      - -14.58
-     - 20.3
+     - 18.3
      - pending
      - 4.85
      - 0.90
-     - 1.699
+     - 1.731
      - lna_bypass XMS1 gate-drain
    * - ss_cold
      - -4.316
      - -3.847
      - -18.77
-     - 12.16
+     - 8.109
      - pending
      - 8.44
      - 0.91
-     - 1.667
+     - 1.738
      - lna_bypass XMS1 gate-drain
    * - ff_cold
      - -4.069
      - -3.42
      - -15.09
-     - 9.797
+     - 6.88
      - pending
      - 3.52
      - 0.83
-     - 1.819
+     - 1.839
      - lna_bypass XMS1 gate-drain
    * - ff_hot
      - -7.874
      - -6.278
      - -13.92
-     - 22.65
+     - 19.6
      - 11.19
      - 3.07
      - 0.96
-     - 1.572
+     - 1.586
      - lna_bypass XMS1 gate-drain
 
 .. table bypass ends
@@ -970,7 +975,9 @@ leave out (ss_cold_low, ff_hot_high, ff_cold_low, ss_hot_high) and typical proce
 both supply ends and both temperatures (tt_low_cold, tt_low_hot, tt_high_cold,
 tt_high_hot). On the extracted layout (run at the fourth release) every binding row
 held but one, mode_switch_stress at tt_high_cold, and the worst figure of each row
-over the eight was as follows.
+over the eight was as follows. The two rows of the bypass bench's sweep, ICP1 and the
+stress at +10 dBm, come from that bench alone, run again at the eight crossings with
+its present sweep (``signoff sim crossings/lna_crossings.toml bypass``).
 
 .. list-table::
    :header-rows: 1
@@ -1006,10 +1013,10 @@ over the eight was as follows.
      - -10.22 dB
      - ff_cold_low
    * - Bypass ICP1
-     - 9.91 dBm
-     - ss_hot_high
+     - 6.39 dBm
+     - ff_hot_high
    * - Device stress at +10 dBm in bypass
-     - 1.951 V
+     - 1.978 V
      - tt_high_cold
    * - Off current
      - 3.03 uA
@@ -1022,15 +1029,16 @@ over the eight was as follows.
      - tt_high_cold
 
 At tt_high_cold the control rail is not held down. Its three lvt diodes carry only a
-fraction of a microamp through the 110 kohm feed at -20 C and sit near the supply,
-so hold, the stage-1 shunt's gate, reaches 1.975 V and the shunt's gate-drain voltage
+fraction of a microamp through the 110 kohm feed at -20 C and sit near the supply, so
+hold, the stage-1 shunt's gate, reaches 1.975 V and the shunt's gate-drain voltage
 1.998 V while a 0 dBm tone swings M1's gate in the off and bypass segments. XMPI2 in
 the bypass decode reaches 1.985 V from drain to source there too. The five signed-off
 corners miss this case because ff_cold, the only one at 1.98 V, has the lower
-thresholds that hold rail at 1.75 V. It is listed in ``signoff/pending`` and not mended
-at this release. Wider clamp diodes or a lower feed resistance
-would hold rail lower when cold, at the cost of the switch gates' drive at ff_hot,
-which sets the bypass S21 floor.
+thresholds that hold rail at 1.75 V. The same high rail lifts XMS1's gate in bypass,
+so the stress at +10 dBm reaches 1.978 V at tt_high_cold, 2 mV under the limit. The
+case is listed in ``signoff/pending`` and not mended at this release. Wider clamp
+diodes or a lower feed resistance would hold rail lower when cold, at the cost of the
+switch gates' drive at ff_hot, which sets the bypass S21 floor.
 
 The S21 ripple, a stretch row of the typical corner, reads 1.14 dB at ss_hot_high, and
 the noise figure 3.81 dB at tt_low_hot against the 3.3 dB stretch of the typical

@@ -818,8 +818,10 @@ Crossings and power spread at the fourth release
 Over the eight crossings (``make crossings``, extracted leaves, now with the mode
 benches) the least S21 is 11.49 dB at ff_hot_high, the noise figure at most 3.81 dB
 at tt_low_hot, ICP1 at least -20.24 dBm at ff_cold_low and the burst stress at most
-1.898 V at ff_cold_low. In bypass S21 stays between -6.63 and -4.01 dB and the stress
-at +10 dBm reaches 1.951 V at tt_high_cold. The datasheet gives the whole table.
+1.898 V at ff_cold_low. In bypass S21 stays between -6.63 and -4.01 dB. The bypass
+bench alone, run again at the crossings with its present sweep, gives ICP1 at least
+6.39 dBm (ff_hot_high) and the stress at +10 dBm at most 1.978 V (tt_high_cold). The
+datasheet gives the whole table.
 ``make mismatch`` over 60 samples at tt gives a mean supply power of 10.88 mW, a sigma
 of 0.2125 mW, mean + 3 sigma of 11.52 mW and a greatest of 11.39 mW (sample 57).
 

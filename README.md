@@ -76,9 +76,9 @@ blocker, loop, supply and mode rows are the project's own.
 | Bypass S21, least in band | -5.26 dB | -7.87 dB (ff_hot) | at least -9 dB |
 | Bypass S21, greatest in band | -4.32 dB | -3.42 dB (ff_cold) | at most -3 dB |
 | Bypass S11, greatest in band | -14.6 dB | -13.9 dB (ff_hot) | at most -9 dB |
-| Bypass input 1 dB compression | 18.3 dBm | 9.8 dBm (ff_cold) | at least 0 dBm |
+| Bypass input 1 dB compression | 9.2 dBm | 6.9 dBm (ff_cold) | at least 0 dBm |
 | Bypass IIP3, transistor two-tone | no intercept | 11.2 dBm at ff_hot only | at least +10 dBm (open) |
-| Device stress at +10 dBm in bypass | 1.80 V | 1.82 V (ff_cold) | at most 1.98 V |
+| Device stress at +10 dBm in bypass | 1.83 V | 1.84 V (ff_cold) | at most 1.98 V |
 | Supply power in bypass | 1.3 uW | | at most 0.2 mW, typical |
 | Supply current in off mode | 1.74 uA | 2.64 uA (ff_cold) | at most 10 uA |
 | Turn-on time | 1.01 us | 1.57 us (ss_cold) | at most 3 us |
@@ -89,9 +89,7 @@ One row stays open in `signoff/pending`. The bypass two-tone reads IIP3 only whe
 IM3 rises close to 3 dB per dB and the tones close to 1 dB per dB. Only ff_hot passes
 those checks (11.2 dBm). At the other four corners IM3 rises 3.5 to 8.4 dB per dB, or
 the tones 0.83 to 0.87 dB per dB, between -2 and -1 dBm a tone. The four attempts are
-recorded in `doc/attempts/`. That run ended in SIGNOFF FAIL only because three rows
-of the pending list (bypass_s21, bypass_stress, mode_switch_stress) no longer failed,
-and the list then dropped them, so with today's list it reads SIGNOFF OPEN.
+recorded in `doc/attempts/`. That run ended in SIGNOFF OPEN.
 
 The gate-resistance model of M1 to M4 costs 0.37 dB of noise figure at tt and 0.38 dB
 at ss_hot, and 0.33 dB of S21 at tt (sp and noise with gate_scale = 0 against the
@@ -114,7 +112,9 @@ mode benches) every binding row holds but one: mode_switch_stress reads 1.998 V 
 1.98 V and -20 C, where the control rail's clamp sits near the supply. That case is
 listed in `signoff/pending` and explained in the datasheet. The least margins
 elsewhere are on S21 (11.49 dB at ff, 85 C, 1.62 V with high passives) and on the
-stress at +10 dBm in bypass (1.951 V at tt, -20 C, 1.98 V).
+stress at +10 dBm in bypass. That stress reads 1.978 V at tt, -20 C, 1.98 V, where the
+same high rail drives XMS1's gate (the bypass bench alone, run again at the crossings
+with its present sweep).
 
 ## Layout
 
