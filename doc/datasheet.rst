@@ -719,18 +719,18 @@ S-parameters from 0.1 to 10 GHz at 100 points a decade and across the band at 41
 points, steps a 2.44 GHz tone up to +24 dBm, and runs a two-tone test.
 
 The stepped sweep starts in bypass from the operating point, with the switch gates
-already charged. It holds -10 dBm available for 20 ns, then rises 1 dB every 10 ns
-to +24 dBm, with the +10 dBm step held for 60 ns. Row bypass_icp1 reads the 1 dB
-point against the gain of the first step. The same deck computes the small-signal S21
-at 2.44 GHz first, and the bench fails unless the first step's gain lies within 0.1 dB
-of it (within 0.06 dB at every corner). Where the gain stays within 1 dB up to the top
-of the sweep, the bench prints the top step as a lower bound and the table gives it as
-"above".
+already charged. It holds -10 dBm available for 20 ns, then rises 1 dB every 10 ns to
++24 dBm, with the +10 dBm step held for 60 ns. Row bypass_icp1 reads the 1 dB point
+against the gain of the first step. The same deck computes the small-signal S21 at
+2.44 GHz first, and the bench fails unless the first step's gain lies within 0.1 dB of
+it (within 0.06 dB at every corner in the whole run). Where the gain stays within 1 dB
+up to the top of the sweep, the bench prints the top step as a lower bound and the
+table gives it as "above".
 
-In the whole run, at tt and the cold corners the gain is 1 dB down between 6.9 dBm
-(ff_cold) and 9.2 dBm (tt). At tt it then holds about 1.1 dB down up to 15 dBm before
-it falls further. At the hot corners the gain dips only 0.1 to 0.5 dB between 3 and
-12 dBm, and the 1 dB point lies near 18 to 20 dBm.
+In the whole run on the extracted layout, at tt and the cold corners the gain is 1 dB
+down between 6.9 dBm (ff_cold) and 9.2 dBm (tt). At tt it then holds about 1.1 dB down
+up to 15 dBm before it falls further. At the hot corners the gain dips only 0.1 to 0.5
+dB between 3 and 12 dBm, and the 1 dB point lies near 18 to 20 dBm.
 
 The two-tone test runs two equal tones at 2.42 and 2.46 GHz, 40 MHz apart so that a
 50 ns record holds whole cycles of both tones and of IM3 at 2.38 and 2.50 GHz, at -2

@@ -324,7 +324,7 @@ all five leaves extracted, unless the row names another run.
    * - T1
      - moderate
      - Bypass ICP1 was read against a first step taken before the switch gates
-       settled, 0.5 dB low.
+       settled (0.5 dB low at tt, extracted).
      - The sweep starts in bypass.
      - Its first step must lie within 0.1 dB of S21 at 2.44 GHz
        (``tests/test_bypass.py``).

@@ -113,8 +113,8 @@ mode benches) every binding row holds but one: mode_switch_stress reads 1.998 V 
 listed in `signoff/pending` and explained in the datasheet. The least margins
 elsewhere are on S21 (11.49 dB at ff, 85 C, 1.62 V with high passives) and on the
 stress at +10 dBm in bypass. That stress reads 1.978 V at tt, -20 C, 1.98 V, where the
-same high rail drives XMS1's gate (the bypass bench alone, run again at the crossings
-with its present sweep).
+same high rail drives XMS1's gate (the bypass bench alone on the extracted leaves, run
+again at the crossings with its present sweep).
 
 ## Layout
 
